@@ -1,0 +1,311 @@
+"""Whole-converter testbench on transistors: wake, trim, then a staircase, a sine or a DNL sweep.
+
+Run by signoff as a command bench: python3 benches/converter.py staircase|function|dnl
+"""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from birsta import decode, dnl, ngshared, spectrum, staircase, trim  # noqa: E402
+
+PERIOD = 50e-9
+FIRST_EDGE = 5e-9
+LSB = 1.0 / 256
+VREF = 0.5
+FLUSH = decode.LATENCY + 2
+
+# force codes on F1 F0
+NO_FORCE, FORCE_MINUS, FORCE_ZERO, FORCE_PLUS = 0, 1, 2, 3
+DIGITAL = ["clk", "pd", "test", "f1", "f0", "d1h", "d1l", "d2h", "d2l", "d3h", "d3l", "d4h", "d4l", "d5h", "d5l",
+           "d6h", "d6l", "fh", "fm", "fl"]
+SUPPLIES = {"vdd": "vdd", "vrp": "vrefp", "vrn": "vrefn", "vcm": "vcm", "vci": "vcmi", "vib": "vdd"}
+
+
+class Plan:
+    """What every sample (one clock period each) sees at the pins."""
+
+    def __init__(self):
+        self.samples = []
+        self.marks = {}
+
+    def add(self, label, vin, test=0, force=NO_FORCE, pd=0, count=1):
+        start = len(self.samples)
+        for _ in range(count):
+            self.samples.append({"vin": vin, "test": test, "force": force, "pd": pd})
+        self.marks.setdefault(label, []).extend(range(start, len(self.samples)))
+
+    def flush(self, label, vin=0.0, test=0):
+        self.add(label, vin, test=test, count=FLUSH)
+
+    @property
+    def stop(self):
+        return edge(len(self.samples)) + 2e-9
+
+
+def edge(sample):
+    """Rising CLK edge that starts the sampling phase of sample."""
+    return FIRST_EDGE + sample * PERIOD
+
+
+def pwl(points):
+    return " ".join(f"{t:.5e} {v:.6g}" for t, v in points)
+
+
+def stimulus(plan, vdd):
+    """PWL sources: the input changes during the previous amplify phase, the control pins just after the sampling edge."""
+    inputs, pins = [(0.0, plan.samples[0]["vin"])], {name: [(0.0, 0.0)] for name in ("pd", "test", "f1", "f0")}
+    pins["pd"] = [(0.0, vdd * plan.samples[0]["pd"])]
+    for index, sample in enumerate(plan.samples):
+        change = edge(index) - 0.4 * PERIOD
+        if index and sample["vin"] != plan.samples[index - 1]["vin"]:
+            inputs += [(change, plan.samples[index - 1]["vin"]), (change + 1e-9, sample["vin"])]
+        levels = {"pd": sample["pd"], "test": sample["test"], "f1": sample["force"] >> 1, "f0": sample["force"] & 1}
+        for name, level in levels.items():
+            if index and vdd * level != pins[name][-1][1]:
+                at = edge(index) + 2e-9 if name != "pd" else edge(index) - 0.2 * PERIOD
+                pins[name] += [(at, pins[name][-1][1]), (at + 0.2e-9, vdd * level)]
+    return inputs, pins
+
+
+def deck(plan, environment, trim_code):
+    vdd = float(environment["SIGNOFF_VDD"])
+    inputs, pins = stimulus(plan, vdd)
+    positive = [(t, 0.6 + v / 2) for t, v in inputs]
+    negative = [(t, 0.6 - v / 2) for t, v in inputs]
+    bits = [(trim_code >> bit) & 1 for bit in range(4)]
+    lines = [
+        "* birsta converter testbench",
+        f".include {environment['SIGNOFF_HEADER']}",
+        f".include {environment['SIGNOFF_NETLIST']}",
+        f".include {ROOT}/levels/birsta.sp",
+        "xdut vinp vinn vrefp vrefn vcm vcmi ibias clk pd test f1 f0 trim0 trim1 trim2 trim3 "
+        + " ".join(DIGITAL[5:]) + " vdd 0 birsta",
+        f"vdd vdd 0 {vdd}",
+        "",
+        "* references and bias from the bench",
+        "vrp srp 0 0.85", "rrp srp vrefp 10",
+        "vrn srn 0 0.35", "rrn srn vrefn 10",
+        "vcm scm 0 0.6", "rcm scm vcm 10",
+        "vci sci 0 0.35", "rci sci vcmi 10",
+        f"vib sib 0 {vdd}", "iib sib ibias 20u",
+        "",
+        "* input through 100 ohm per side",
+        f"vinp sinp 0 pwl({pwl(positive)})", "voffp sinp oinp 0", "rinp oinp vinp 100",
+        f"vinn sinn 0 pwl({pwl(negative)})", "voffn sinn oinn 0", "rinn oinn vinn 100",
+        "",
+        "* clock and control pins",
+        f"vclk sclk 0 pulse(0 {vdd} {FIRST_EDGE} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})", "rclk sclk clk 50",
+    ]
+    for name, points in pins.items():
+        lines += [f"v{name} s{name} 0 pwl({pwl(points)})", f"r{name} s{name} {name} 100"]
+    for bit, level in enumerate(bits):
+        lines += [f"vtrim{bit} strim{bit} 0 {vdd * level}", f"rtrim{bit} strim{bit} trim{bit} 100"]
+    lines += [f".tran 0.1n {plan.stop:.5e}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+class Run:
+    def __init__(self, plan, environment, folder):
+        self.plan, self.environment, self.folder = plan, environment, Path(folder)
+        self.vdd = float(environment["SIGNOFF_VDD"])
+        self.trim_code = 2
+        (self.folder / "converter.sp").write_text(deck(plan, environment, self.trim_code))
+        self.spice = ngshared.Session(self.folder / "ngspice.log")
+        self.spice.command(f"source {self.folder / 'converter.sp'}")
+        saved = " ".join(DIGITAL + [f"{source}#branch" for source in SUPPLIES])
+        self.spice.command(f"save {saved}")
+        self.seconds = 0.0
+
+    def until(self, sample):
+        began = time.process_time()
+        self.spice.run_until(edge(sample))
+        self.seconds += time.process_time() - began
+
+    def finish(self):
+        began = time.process_time()
+        self.spice.finish()
+        self.seconds += time.process_time() - began
+
+    def set_trim(self, code):
+        self.trim_code = code
+        for bit in range(4):
+            self.spice.command(f"alter vtrim{bit} dc={self.vdd * ((code >> bit) & 1)}")
+
+    def set_offset(self, volts):
+        self.spice.command(f"alter voffp dc={volts / 2}")
+        self.spice.command(f"alter voffn dc={-volts / 2}")
+
+    def codes(self, name):
+        """DOUT and RAWOUT of every sample so far, from birsta_logic run on the decision waveforms."""
+        path = self.folder / f"{name}.data"
+        self.spice.command(f"wrdata {path} " + " ".join(f"v({node})" for node in DIGITAL))
+        found = decode.decode(path, self.vdd, self.folder / f"{name}.icarus")
+        by_edge = {round((at - FIRST_EDGE) / PERIOD): (int(dout), int(raw))
+                   for at, dout, raw in zip(found.time, found.dout, found.rawout)}
+        return {sample: by_edge[sample + decode.LATENCY] for sample in range(len(self.plan.samples))
+                if sample + decode.LATENCY in by_edge}
+
+    def energy(self, first, last):
+        """Average power from every bench supply over samples first..last, in W."""
+        times = np.array(self.spice.vector("time"))
+        window = (times >= edge(first)) & (times <= edge(last + 1))
+        total = 0.0
+        for source, node in SUPPLIES.items():
+            current = -np.array(self.spice.vector(f"{source}#branch"))
+            volts = self.vdd if node == "vdd" else {"vrefp": 0.85, "vrefn": 0.35, "vcm": 0.6, "vcmi": 0.35}[node]
+            total += abs(np.trapezoid(current[window] * volts, times[window]))
+        return total / (edge(last + 1) - edge(first))
+
+
+def add_trim(plan, label):
+    """Eight inputs below +Vref/4, each with D1 forced to 0 and then to +1."""
+    for vin in trim.trim_inputs():
+        plan.add(label, vin, test=1, force=FORCE_ZERO)
+        plan.add(label, vin, test=1, force=FORCE_PLUS)
+    plan.flush(label + "_flush", test=1)
+
+
+def code_changes(codes, samples):
+    changes = []
+    for first, second in zip(samples[0::2], samples[1::2]):
+        changes.append(trim.backend_part(codes[first][1]) - trim.backend_part(codes[second][1]))
+    return changes
+
+
+def wake_and_trim(plan, wake_periods, vin_wake):
+    plan.add("off", vin_wake, pd=1, count=3)
+    plan.add("wake", vin_wake, count=wake_periods)
+    add_trim(plan, "trim")
+    add_trim(plan, "confirm")
+
+
+def trim_in_run(run):
+    """Measure at code 2, pick, apply in the same run, and confirm."""
+    run.until(run.plan.marks["trim_flush"][-1] + 1)
+    codes = run.codes("trim")
+    measured = code_changes(codes, run.plan.marks["trim"])
+    picked = trim.pick(measured, run.trim_code)
+    run.set_trim(picked)
+    return picked, measured
+
+
+def confirm(run, codes):
+    return trim.confirm(code_changes(codes, run.plan.marks["confirm"]))
+
+
+def wake_time(run, codes):
+    """ns from PD release until every DOUT of the wake is within 1.5 LSB of the settled one."""
+    samples = run.plan.marks["wake"]
+    settled = codes[samples[-1]][0]
+    late = [sample for sample in samples if abs(codes[sample][0] - settled) > 1.5]
+    first_good = (late[-1] + 1) if late else samples[0]
+    if first_good >= samples[-3]:
+        raise RuntimeError("the converter did not settle inside the wake window")
+    release = edge(run.plan.marks["off"][-1] + 1) - 0.2 * PERIOD
+    return (edge(first_good + decode.LATENCY) - release) * 1e9
+
+
+def staircase_bench(environment, folder):
+    plan = Plan()
+    wake_and_trim(plan, 20, 0.45)
+    levels = [(4 + 8 * index - 127.5) * LSB for index in range(32)]
+    for level in levels:
+        plan.add("levels", level)
+    plan.flush("levels_flush")
+    run = Run(plan, environment, folder)
+    picked, measured = trim_in_run(run)
+    run.finish()
+    codes = run.codes("all")
+    outputs = [codes[sample][0] for sample in plan.marks["levels"]]
+    (Path(folder) / "staircase_codes.txt").write_text("\n".join(f"{v:.6f} {c}" for v, c in zip(levels, outputs)) + "\n")
+    print(f"trim_code = {picked}")
+    print(f"trim_measured_pct = {100 * (np.mean(measured) / 64 - 1):.4f}")
+    print(f"trim_residual_pct = {abs(confirm(run, codes)):.4f}")
+    print(f"wake_ns = {wake_time(run, codes):.1f}")
+    print(f"error_lsb = {staircase.staircase_error(outputs).worst_lsb:.4f}")
+    print(f"sec_per_period = {run.seconds / len(plan.samples):.3f}")
+
+
+def function_bench(environment, folder):
+    plan = Plan()
+    wake_and_trim(plan, 12, 0.45)
+    amplitude = 0.5 * 10 ** (-1 / 20)
+    cycles, points = 7, 64
+    wave = [amplitude * np.sin(2 * np.pi * cycles * index / points) for index in range(points)]
+    for value in wave:
+        plan.add("sine", float(value))
+    plan.flush("sine_flush")
+    run = Run(plan, environment, folder)
+    picked, measured = trim_in_run(run)
+    run.finish()
+    codes = run.codes("all")
+    outputs = np.array([codes[sample][0] for sample in plan.marks["sine"]], dtype=float)
+    fit = spectrum.sine_fit(outputs, frequency=cycles / points)
+    print(f"trim_code = {picked}")
+    print(f"trim_residual_pct = {abs(confirm(run, codes)):.4f}")
+    print(f"error_lsb = {spectrum.fit_error(outputs, fit):.4f}")
+    print(f"sndr_db = {spectrum.spectrum(outputs, cycles).sndr_db:.2f}")
+    sine = plan.marks["sine"]
+    print(f"power_mw = {1e3 * run.energy(sine[0], sine[-1]):.4f}")
+    print(f"sec_per_period = {run.seconds / len(plan.samples):.3f}")
+
+
+def dnl_bench(environment, folder):
+    side = int(float(environment.get("SIGNOFF_TRANSITION", "1")))
+    if side not in (-1, 1):
+        raise SystemExit(f"transition must be -1 or 1, not {side}")
+    threshold = side * VREF / 4
+    plan = Plan()
+    wake_and_trim(plan, 10, 0.45)
+    coarse = [threshold + step * 8e-3 for step in range(-8, 8)]
+    for level in coarse:
+        plan.add("coarse", level, test=1)
+    plan.flush("coarse_flush", test=1)
+    sweep = [threshold + (index - 23.5) * LSB / 8 for index in range(48)]
+    for level in sweep:
+        plan.add("sweep", level, test=1)
+    plan.flush("sweep_flush", test=1)
+    run = Run(plan, environment, folder)
+    picked, measured = trim_in_run(run)
+    run.until(plan.marks["coarse_flush"][-1] + 1)
+    codes = run.codes("coarse")
+    d1 = [trim.decision(codes[sample][1], 1) for sample in plan.marks["coarse"]]
+    low, high = dnl.transition_interval(coarse, d1, min(side, 0), max(side, 0))
+    offset = (low + high) / 2 - threshold
+    run.set_offset(offset)
+    run.finish()
+    codes = run.codes("all")
+    inputs = [level + offset for level in sweep]
+    outputs = [codes[sample][0] for sample in plan.marks["sweep"]]
+    decisions = [trim.decision(codes[sample][1], 1) for sample in plan.marks["sweep"]]
+    result = dnl.dnl(inputs, outputs, decisions)
+    print(f"trim_code = {picked}")
+    print(f"trim_residual_pct = {abs(confirm(run, codes)):.4f}")
+    print(f"transition_mv = {1e3 * (low + high) / 2:.2f}")
+    print(f"dnl_lsb = {result.worst_lsb:.4f}")
+    print(f"sec_per_period = {run.seconds / len(plan.samples):.3f}")
+
+
+def main():
+    benches = {"staircase": staircase_bench, "function": function_bench, "dnl": dnl_bench}
+    if len(sys.argv) != 2 or sys.argv[1] not in benches:
+        raise SystemExit(f"usage: converter.py {'|'.join(benches)}")
+    environment = dict(os.environ)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if name not in environment:
+            raise SystemExit(f"{name} is not set; this bench runs under signoff")
+    try:
+        benches[sys.argv[1]](environment, environment["SIGNOFF_DIR"])
+    except (ngshared.SimulationError, decode.SimulationError, RuntimeError, KeyError, ValueError) as error:
+        raise SystemExit(f"converter {sys.argv[1]}: {type(error).__name__}: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,30 @@
+.subckt bias IBIAS PD VBP VBPC VBNC VBN VDD VSS
+
+* power-down inverter
+xpdp pdb PD VDD VDD sg13_lv_pmos w=1u l=0.13u
+xpdn pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* nmos reference, 20 uA from the pin
+* the resistor drop above the diode sets VBNC, so sinks sit about 0.2 V above VSS at every corner
+* units of 15 um (3 fingers) at l=2u, 1.3 uA/um, copied by every OTA sink
+xrn IBIAS VBN VSS rppd w=0.5u l=25u b=0
+xn0c VBN IBIAS nref IBIAS sg13_lv_nmos w=7.5u l=1u ng=2
+xn0 nref VBN VSS VSS sg13_lv_nmos w=25u l=4u ng=5
+xrnc IBIAS VBNC VSS rppd w=0.5u l=4u b=0
+
+* pmos reference, 20 uA, cascoded like the OTA sources
+* units of 20 um (4 fingers) at l=0.5u, 1 uA/um, copied by every OTA tail and source
+xn1 nsnk VBN VSS VSS sg13_lv_nmos w=25u l=4u ng=5
+xn1c VBPC VBNC nsnk VSS sg13_lv_nmos w=7.5u l=1u ng=2
+xrp VBP VBPC VDD rppd w=0.5u l=25u b=0
+xp1c VBP VBPC pref VDD sg13_lv_pmos w=20u l=1u ng=4
+xp1 pref VBP VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4
+
+* power-down clamps
+* IBIAS flows into the VBN clamp while PD is high
+xcbn VBN PD VSS VSS sg13_lv_nmos w=2u l=0.13u
+xcbnc VBNC PD VSS VSS sg13_lv_nmos w=1u l=0.13u
+xcbp VBP pdb VDD VDD sg13_lv_pmos w=2u l=0.13u
+xcbpc VBPC pdb VDD VDD sg13_lv_pmos w=2u l=0.13u
+
+.ends bias

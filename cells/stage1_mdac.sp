@@ -1,0 +1,65 @@
+.subckt stage1_mdac VINP VINN XP XN OUTP OUTN VREFP VREFN VCM VCMI PS PSB PSE PA PAB UP UPB MID MIDB DN DNB VDD VSS
+
+* capacitors, four 50 fF units each, top plate on the summing node
+* cs units are 0.5 % smaller than cf units, so trim code 2 gives the nominal step
+xcfp1 XP bfp cap_cmim w=5.75u l=5.75u
+xcfp2 XP bfp cap_cmim w=5.75u l=5.75u
+xcfp3 XP bfp cap_cmim w=5.75u l=5.75u
+xcfp4 XP bfp cap_cmim w=5.75u l=5.75u
+xcsp1 XP bsp cap_cmim w=5.75u l=5.72u
+xcsp2 XP bsp cap_cmim w=5.75u l=5.72u
+xcsp3 XP bsp cap_cmim w=5.75u l=5.72u
+xcsp4 XP bsp cap_cmim w=5.75u l=5.72u
+xcfn1 XN bfn cap_cmim w=5.75u l=5.75u
+xcfn2 XN bfn cap_cmim w=5.75u l=5.75u
+xcfn3 XN bfn cap_cmim w=5.75u l=5.75u
+xcfn4 XN bfn cap_cmim w=5.75u l=5.75u
+xcsn1 XN bsn cap_cmim w=5.75u l=5.72u
+xcsn2 XN bsn cap_cmim w=5.75u l=5.72u
+xcsn3 XN bsn cap_cmim w=5.75u l=5.72u
+xcsn4 XN bsn cap_cmim w=5.75u l=5.72u
+
+* input sampling gates
+* l=0.3u has the lowest mid-rail resistance, 1.7 kohm each at ss_cold, 0.85 kohm for both branches
+xsfpn VINP PS bfp VSS sg13_lv_nmos w=5u l=0.3u ng=2
+xsfpp VINP PSB bfp VDD sg13_lv_pmos w=10u l=0.3u ng=4
+xsspn VINP PS bsp VSS sg13_lv_nmos w=5u l=0.3u ng=2
+xsspp VINP PSB bsp VDD sg13_lv_pmos w=10u l=0.3u ng=4
+xsfnn VINN PS bfn VSS sg13_lv_nmos w=5u l=0.3u ng=2
+xsfnp VINN PSB bfn VDD sg13_lv_pmos w=10u l=0.3u ng=4
+xssnn VINN PS bsn VSS sg13_lv_nmos w=5u l=0.3u ng=2
+xssnp VINN PSB bsn VDD sg13_lv_pmos w=10u l=0.3u ng=4
+
+* top plates, opened first on the early phase
+* NMOS only, because at 0.35 V a PMOS never conducts
+xtp XP PSE VCMI VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xtn XN PSE VCMI VSS sg13_lv_nmos w=4u l=0.13u ng=2
+
+* flip-around feedback
+xffpn OUTP PA bfp VSS sg13_lv_nmos w=4u l=0.3u ng=2
+xffpp OUTP PAB bfp VDD sg13_lv_pmos w=8u l=0.3u ng=4
+xffnn OUTN PA bfn VSS sg13_lv_nmos w=4u l=0.3u ng=2
+xffnp OUTN PAB bfn VDD sg13_lv_pmos w=8u l=0.3u ng=4
+
+* reference selection, p side
+* the PMOS carries VREFP and the NMOS carries VREFN, the other half is small
+xrpun VREFP UP bsp VSS sg13_lv_nmos w=1u l=0.3u
+xrpup VREFP UPB bsp VDD sg13_lv_pmos w=6u l=0.3u ng=2
+xrpmn VCM MID bsp VSS sg13_lv_nmos w=3u l=0.3u ng=2
+xrpmp VCM MIDB bsp VDD sg13_lv_pmos w=6u l=0.3u ng=2
+xrpdn VREFN DN bsp VSS sg13_lv_nmos w=3u l=0.3u ng=2
+xrpdp VREFN DNB bsp VDD sg13_lv_pmos w=1u l=0.3u
+
+* reference selection, n side
+xrnun VREFN UP bsn VSS sg13_lv_nmos w=3u l=0.3u ng=2
+xrnup VREFN UPB bsn VDD sg13_lv_pmos w=1u l=0.3u
+xrnmn VCM MID bsn VSS sg13_lv_nmos w=3u l=0.3u ng=2
+xrnmp VCM MIDB bsn VDD sg13_lv_pmos w=6u l=0.3u ng=2
+xrndn VREFP DN bsn VSS sg13_lv_nmos w=1u l=0.3u
+xrndp VREFP DNB bsn VDD sg13_lv_pmos w=6u l=0.3u ng=2
+
+* output reset while sampling
+xorn OUTP PS OUTN VSS sg13_lv_nmos w=2u l=0.3u
+xorp OUTP PSB OUTN VDD sg13_lv_pmos w=4u l=0.3u ng=2
+
+.ends stage1_mdac

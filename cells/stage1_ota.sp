@@ -1,0 +1,60 @@
+.subckt stage1_ota INP INN OUTP OUTN VCM PHS PHSB PHA PHAB VBP VBPC VBNC VBN PD VDD VSS
+
+* tail, 240 uA, twelve bias units
+xtail tail VBP VDD VDD sg13_lv_pmos w=240u l=0.5u ng=48
+
+* input pair, 120 uA each, well tied to the tail for headroom
+* l=0.18u halves the drain conductance of minimum length at 40 fF input capacitance
+xinp foldn INP tail tail sg13_lv_pmos w=20u l=0.18u ng=8
+xinn foldp INN tail tail sg13_lv_pmos w=20u l=0.18u ng=8
+
+* nmos sinks, 180 uA each, nine bias units
+* l=2u because the sink conductance sets most of the gain
+xsinkp foldp VBN VSS VSS sg13_lv_nmos w=225u l=4u ng=45
+xsinkn foldn VBN VSS VSS sg13_lv_nmos w=225u l=4u ng=45
+
+* nmos cascodes, 60 uA each
+xcasnp OUTP VBNC foldp VSS sg13_lv_nmos w=22.5u l=1u ng=6
+xcasnn OUTN VBNC foldn VSS sg13_lv_nmos w=22.5u l=1u ng=6
+
+* pmos cascodes, 60 uA each
+xcaspp OUTP VBPC topp VDD sg13_lv_pmos w=60u l=1u ng=12
+xcaspn OUTN VBPC topn VDD sg13_lv_pmos w=60u l=1u ng=12
+
+* pmos sources on the cmfb node, three bias units each
+xsrcp topp cmc VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12
+xsrcn topn cmc VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12
+
+* cmfb sense capacitors, 60 fF each
+xccp OUTP cmc cap_cmim w=6.3u l=6.3u
+xccn OUTN cmc cap_cmim w=6.3u l=6.3u
+
+* cmfb refresh capacitors, 24 fF each
+xcrp rop rcp cap_cmim w=4u l=4u
+xcrn ron rcn cap_cmim w=4u l=4u
+
+* refresh onto the sense capacitors while sampling
+xs1pn rop PHS OUTP VSS sg13_lv_nmos w=0.5u l=0.3u
+xs1pp rop PHSB OUTP VDD sg13_lv_pmos w=1u l=0.3u
+xs1nn ron PHS OUTN VSS sg13_lv_nmos w=0.5u l=0.3u
+xs1np ron PHSB OUTN VDD sg13_lv_pmos w=1u l=0.3u
+xs2pn rcp PHS cmc VSS sg13_lv_nmos w=0.5u l=0.3u
+xs2pp rcp PHSB cmc VDD sg13_lv_pmos w=1u l=0.3u
+xs2nn rcn PHS cmc VSS sg13_lv_nmos w=0.5u l=0.3u
+xs2np rcn PHSB cmc VDD sg13_lv_pmos w=1u l=0.3u
+
+* recharge to VCM and VBP while amplifying
+xs3pn rop PHA VCM VSS sg13_lv_nmos w=0.5u l=0.3u
+xs3pp rop PHAB VCM VDD sg13_lv_pmos w=1u l=0.3u
+xs3nn ron PHA VCM VSS sg13_lv_nmos w=0.5u l=0.3u
+xs3np ron PHAB VCM VDD sg13_lv_pmos w=1u l=0.3u
+xs4pn rcp PHA VBP VSS sg13_lv_nmos w=0.5u l=0.3u
+xs4pp rcp PHAB VBP VDD sg13_lv_pmos w=1u l=0.3u
+xs4nn rcn PHA VBP VSS sg13_lv_nmos w=0.5u l=0.3u
+xs4np rcn PHAB VBP VDD sg13_lv_pmos w=1u l=0.3u
+
+* outputs parked on VCM in power-down, which keeps the sense charge
+xpdp OUTP PD VCM VSS sg13_lv_nmos w=0.5u l=0.3u
+xpdn OUTN PD VCM VSS sg13_lv_nmos w=0.5u l=0.3u
+
+.ends stage1_ota

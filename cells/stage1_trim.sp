@@ -1,0 +1,111 @@
+.subckt stage1_trim XP XN VREFP VREFN VCM VCMI UP UPB MID MIDB DN DNB P1 P1B P1E TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
+
+* code complements
+xi0 T0B TRIM0 VDD VSS sg13g2_inv_1
+xi1 T1B TRIM1 VDD VSS sg13g2_inv_1
+xi2 T2B TRIM2 VDD VSS sg13g2_inv_1
+xi3 T3B TRIM3 VDD VSS sg13g2_inv_1
+
+* bridge, p side
+* 10.4 fF against 32 fF of array and 1.5 fF of wiring gives 0.505 fF, 0.25 % of cf, per unit
+xcbp XP bxp cap_cmim w=2.58u l=2.58u
+xrbp bxp P1E VCMI VSS sg13_lv_nmos w=0.5u l=0.13u
+xwbp bxp VSS cparasitic c=1.5f
+
+* binary array, p side, smallest cap_cmim as the unit
+xa0p bxp a0p cap_cmim w=1.14u l=1.14u
+xa1p1 bxp a1p cap_cmim w=1.14u l=1.14u
+xa1p2 bxp a1p cap_cmim w=1.14u l=1.14u
+xa2p1 bxp a2p cap_cmim w=1.14u l=1.14u
+xa2p2 bxp a2p cap_cmim w=1.14u l=1.14u
+xa2p3 bxp a2p cap_cmim w=1.14u l=1.14u
+xa2p4 bxp a2p cap_cmim w=1.14u l=1.14u
+xa3p1 bxp a3p cap_cmim w=1.14u l=1.14u
+xa3p2 bxp a3p cap_cmim w=1.14u l=1.14u
+xa3p3 bxp a3p cap_cmim w=1.14u l=1.14u
+xa3p4 bxp a3p cap_cmim w=1.14u l=1.14u
+xa3p5 bxp a3p cap_cmim w=1.14u l=1.14u
+xa3p6 bxp a3p cap_cmim w=1.14u l=1.14u
+xa3p7 bxp a3p cap_cmim w=1.14u l=1.14u
+xa3p8 bxp a3p cap_cmim w=1.14u l=1.14u
+
+* bridge, n side
+xcbn XN bxn cap_cmim w=2.58u l=2.58u
+xrbn bxn P1E VCMI VSS sg13_lv_nmos w=0.5u l=0.13u
+xwbn bxn VSS cparasitic c=1.5f
+
+* binary array, n side
+xa0n bxn a0n cap_cmim w=1.14u l=1.14u
+xa1n1 bxn a1n cap_cmim w=1.14u l=1.14u
+xa1n2 bxn a1n cap_cmim w=1.14u l=1.14u
+xa2n1 bxn a2n cap_cmim w=1.14u l=1.14u
+xa2n2 bxn a2n cap_cmim w=1.14u l=1.14u
+xa2n3 bxn a2n cap_cmim w=1.14u l=1.14u
+xa2n4 bxn a2n cap_cmim w=1.14u l=1.14u
+xa3n1 bxn a3n cap_cmim w=1.14u l=1.14u
+xa3n2 bxn a3n cap_cmim w=1.14u l=1.14u
+xa3n3 bxn a3n cap_cmim w=1.14u l=1.14u
+xa3n4 bxn a3n cap_cmim w=1.14u l=1.14u
+xa3n5 bxn a3n cap_cmim w=1.14u l=1.14u
+xa3n6 bxn a3n cap_cmim w=1.14u l=1.14u
+xa3n7 bxn a3n cap_cmim w=1.14u l=1.14u
+xa3n8 bxn a3n cap_cmim w=1.14u l=1.14u
+
+* reference bus, p side
+* it follows the stage-1 Cs bottom plate, and sits on VCM while sampling
+xbpun VREFP UP rbp VSS sg13_lv_nmos w=0.5u l=0.3u
+xbpup VREFP UPB rbp VDD sg13_lv_pmos w=1u l=0.3u
+xbpmn VCM MID rbp VSS sg13_lv_nmos w=0.5u l=0.3u
+xbpmp VCM MIDB rbp VDD sg13_lv_pmos w=1u l=0.3u
+xbpsn VCM P1 rbp VSS sg13_lv_nmos w=0.5u l=0.3u
+xbpsp VCM P1B rbp VDD sg13_lv_pmos w=1u l=0.3u
+xbpdn VREFN DN rbp VSS sg13_lv_nmos w=0.5u l=0.3u
+xbpdp VREFN DNB rbp VDD sg13_lv_pmos w=1u l=0.3u
+
+* reference bus, n side
+xbnun VREFN UP rbn VSS sg13_lv_nmos w=0.5u l=0.3u
+xbnup VREFN UPB rbn VDD sg13_lv_pmos w=1u l=0.3u
+xbnmn VCM MID rbn VSS sg13_lv_nmos w=0.5u l=0.3u
+xbnmp VCM MIDB rbn VDD sg13_lv_pmos w=1u l=0.3u
+xbnsn VCM P1 rbn VSS sg13_lv_nmos w=0.5u l=0.3u
+xbnsp VCM P1B rbn VDD sg13_lv_pmos w=1u l=0.3u
+xbndn VREFP DN rbn VSS sg13_lv_nmos w=0.5u l=0.3u
+xbndp VREFP DNB rbn VDD sg13_lv_pmos w=1u l=0.3u
+
+* code switches, bit k on the bus, else on VCM
+* 17 fF at most behind each, so minimum gates settle in well under 1 ns
+xs0pa rbp TRIM0 a0p VSS sg13_lv_nmos w=0.5u l=0.3u
+xs0pb rbp T0B a0p VDD sg13_lv_pmos w=1u l=0.3u
+xs0pc VCM T0B a0p VSS sg13_lv_nmos w=0.5u l=0.3u
+xs0pd VCM TRIM0 a0p VDD sg13_lv_pmos w=1u l=0.3u
+xs1pa rbp TRIM1 a1p VSS sg13_lv_nmos w=0.5u l=0.3u
+xs1pb rbp T1B a1p VDD sg13_lv_pmos w=1u l=0.3u
+xs1pc VCM T1B a1p VSS sg13_lv_nmos w=0.5u l=0.3u
+xs1pd VCM TRIM1 a1p VDD sg13_lv_pmos w=1u l=0.3u
+xs2pa rbp TRIM2 a2p VSS sg13_lv_nmos w=0.5u l=0.3u
+xs2pb rbp T2B a2p VDD sg13_lv_pmos w=1u l=0.3u
+xs2pc VCM T2B a2p VSS sg13_lv_nmos w=0.5u l=0.3u
+xs2pd VCM TRIM2 a2p VDD sg13_lv_pmos w=1u l=0.3u
+xs3pa rbp TRIM3 a3p VSS sg13_lv_nmos w=0.5u l=0.3u
+xs3pb rbp T3B a3p VDD sg13_lv_pmos w=1u l=0.3u
+xs3pc VCM T3B a3p VSS sg13_lv_nmos w=0.5u l=0.3u
+xs3pd VCM TRIM3 a3p VDD sg13_lv_pmos w=1u l=0.3u
+
+xs0na rbn TRIM0 a0n VSS sg13_lv_nmos w=0.5u l=0.3u
+xs0nb rbn T0B a0n VDD sg13_lv_pmos w=1u l=0.3u
+xs0nc VCM T0B a0n VSS sg13_lv_nmos w=0.5u l=0.3u
+xs0nd VCM TRIM0 a0n VDD sg13_lv_pmos w=1u l=0.3u
+xs1na rbn TRIM1 a1n VSS sg13_lv_nmos w=0.5u l=0.3u
+xs1nb rbn T1B a1n VDD sg13_lv_pmos w=1u l=0.3u
+xs1nc VCM T1B a1n VSS sg13_lv_nmos w=0.5u l=0.3u
+xs1nd VCM TRIM1 a1n VDD sg13_lv_pmos w=1u l=0.3u
+xs2na rbn TRIM2 a2n VSS sg13_lv_nmos w=0.5u l=0.3u
+xs2nb rbn T2B a2n VDD sg13_lv_pmos w=1u l=0.3u
+xs2nc VCM T2B a2n VSS sg13_lv_nmos w=0.5u l=0.3u
+xs2nd VCM TRIM2 a2n VDD sg13_lv_pmos w=1u l=0.3u
+xs3na rbn TRIM3 a3n VSS sg13_lv_nmos w=0.5u l=0.3u
+xs3nb rbn T3B a3n VDD sg13_lv_pmos w=1u l=0.3u
+xs3nc VCM T3B a3n VSS sg13_lv_nmos w=0.5u l=0.3u
+xs3nd VCM TRIM3 a3n VDD sg13_lv_pmos w=1u l=0.3u
+
+.ends stage1_trim
