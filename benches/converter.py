@@ -107,7 +107,8 @@ def deck(plan, environment, trim_code):
         lines += [f"v{name} s{name} 0 pwl({pwl(points)})", f"r{name} s{name} {name} 100"]
     for bit, level in enumerate(bits):
         lines += [f"vtrim{bit} strim{bit} 0 {vdd * level}", f"rtrim{bit} strim{bit} trim{bit} 100"]
-    lines += [f".tran 0.1n {plan.stop:.5e}", ".end"]
+    nodes = " ".join(f"v(xdut.xs{stage}.xota.cmc)={vdd - 0.47:.3f}" for stage in range(1, 7))
+    lines += [f".ic {nodes}", f".tran 1n {plan.stop:.5e}", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -118,6 +119,7 @@ class Run:
         self.trim_code = 2
         (self.folder / "converter.sp").write_text(deck(plan, environment, self.trim_code))
         self.spice = ngshared.Session(self.folder / "ngspice.log")
+        self.spice.start_up(Path(environment["SPICE_USERINIT_DIR"]) / ".spiceinit")
         self.spice.command(f"source {self.folder / 'converter.sp'}")
         saved = " ".join(DIGITAL + [f"{source}#branch" for source in SUPPLIES])
         self.spice.command(f"save {saved}")
@@ -298,7 +300,7 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         raise SystemExit(f"usage: converter.py {'|'.join(benches)}")
     environment = dict(os.environ)
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SPICE_USERINIT_DIR"):
         if name not in environment:
             raise SystemExit(f"{name} is not set; this bench runs under signoff")
     try:

@@ -3,6 +3,10 @@ stage-1 settling, full-scale residue step into stage 2
 .include levels/backend_stage.sp
 .include benches/stage1_common.inc
 
+* cmfb control nodes start near their steady state, vdd - 0.47 V within 55 mV at every corner,
+* because the op has no dc path there and would otherwise start them at 0 V with the outputs railed
+.ic v(xs1.xota.cmc)={vdd - 0.47} v(xs2.xota.cmc)={vdd - 0.47}
+
 * force and trim pins low, trim at code 2
 vtest stest 0 0
 rtest stest test 100
@@ -38,7 +42,7 @@ rinp sinp vinp 100
 rinn sinn vinn 100
 
 .save v(r1p) v(r1n) v(p2)
-.tran 0.1n 800n
+.tran 1n 800n
 .control
 run
 meas tran amp1 when v(p2)=0.57 rise=6

@@ -3,6 +3,10 @@ stage-1 reference step over the sixteen trim codes
 .include levels/backend_stage.sp
 .include benches/stage1_common.inc
 
+* cmfb control nodes start near their steady state, vdd - 0.47 V within 55 mV at every corner,
+* because the op has no dc path there and would otherwise start them at 0 V with the outputs railed
+.ic v(xs1.xota.cmc)={vdd - 0.47} v(xs2.xota.cmc)={vdd - 0.47}
+
 * test mode, D1 forced to 0 on even samples and to +1 on odd ones
 vtest stest 0 {vdd}
 rtest stest test 100
@@ -31,7 +35,7 @@ rinp sinp vinp 100
 rinn sinn vinn 100
 
 .save v(r1p) v(r1n)
-.tran 0.1n 1805n
+.tran 1n 1805n
 .control
 run
 let out = v(r1p) - v(r1n)

@@ -40,6 +40,15 @@ class Session:
         self._callbacks = (_PRINT(self._print), _STATUS(lambda *_: 0), _EXIT(self._exit))
         self.library.ngSpice_Init(*self._callbacks, None, None, None, None)
 
+    def start_up(self, path):
+        """Run a .spiceinit file's commands: the shared library doesn't read one by itself."""
+        path = Path(path)
+        if not path.is_file():
+            raise SimulationError(f"no start-up file {path}")
+        for line in path.read_text().splitlines():
+            if line.strip() and not line.lstrip().startswith("*"):
+                self.command(line.strip())
+
     def _print(self, text, _identity, _user):
         self.lines.append(text.decode(errors="replace"))
         return 0

@@ -6,9 +6,9 @@ xpdn pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * nmos reference, 20 uA from the pin
 * the resistor drop above the diode sets VBNC, so sinks sit about 0.2 V above VSS at every corner
-* units of 15 um (3 fingers) at l=2u, 1.3 uA/um, copied by every OTA sink
+* units of 25 um (5 fingers) at l=4u, 0.8 uA/um, copied by every OTA sink
 xrn IBIAS VBN VSS rppd w=0.5u l=25u b=0
-xn0c VBN IBIAS nref IBIAS sg13_lv_nmos w=7.5u l=1u ng=2
+xn0c VBN IBIAS nref VSS sg13_lv_nmos w=7.5u l=1u ng=2
 xn0 nref VBN VSS VSS sg13_lv_nmos w=25u l=4u ng=5
 xrnc IBIAS VBNC VSS rppd w=0.5u l=4u b=0
 
@@ -16,7 +16,7 @@ xrnc IBIAS VBNC VSS rppd w=0.5u l=4u b=0
 * units of 20 um (4 fingers) at l=0.5u, 1 uA/um, copied by every OTA tail and source
 xn1 nsnk VBN VSS VSS sg13_lv_nmos w=25u l=4u ng=5
 xn1c VBPC VBNC nsnk VSS sg13_lv_nmos w=7.5u l=1u ng=2
-xrp VBP VBPC VDD rppd w=0.5u l=25u b=0
+xrp VBP VBPC VSS rppd w=0.5u l=25u b=0
 xp1c VBP VBPC pref VDD sg13_lv_pmos w=20u l=1u ng=4
 xp1 pref VBP VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4
 

@@ -1,25 +1,30 @@
 .subckt clockgen CLK PD P1 P1B P1E P1EB P2 P2B P2E P2EB CK1 CK2 VDD VSS
 
 * clock input
-xinclk clkb CLK VDD VSS sg13g2_inv_2
-xbufclk clk clkb VDD VSS sg13g2_inv_2
+xinclk clk_inv CLK VDD VSS sg13g2_inv_2
+xbufclk clk_buf clk_inv VDD VSS sg13g2_inv_2
 
 * early lead
-* the main phases fall one delay cell after the early ones
-xleadp clkd clk VDD VSS sg13g2_dlygate4sd1_1
-xleadn clkbd clkb VDD VSS sg13g2_dlygate4sd1_1
-xhold1 hold1 clk clkd VDD VSS sg13g2_nor2_1
-xhold2 hold2 clkb clkbd VDD VSS sg13g2_nor2_1
+* the main phases fall one delay cell after the early ones and rise with them
+xleadp clk_buf_delayed clk_buf VDD VSS sg13g2_dlygate4sd3_1
+xleadn clk_inv_delayed clk_inv VDD VSS sg13g2_dlygate4sd3_1
+xhold1 hold1 clk_inv clk_inv_delayed VDD VSS sg13g2_and2_1
+xhold2 hold2 clk_buf clk_buf_delayed VDD VSS sg13g2_and2_1
 
 * non-overlap gates
-xg1e p1e_n clkb p2fb PD VDD VSS sg13g2_nor3_2
+xg1e p1e_n clk_inv p2fb PD VDD VSS sg13g2_nor3_2
 xg1 p1_n hold1 p2fb PD VDD VSS sg13g2_nor3_2
-xg2e p2e_n clk p1fb PD VDD VSS sg13g2_nor3_2
+xg2e p2e_n clk_buf p1fb PD VDD VSS sg13g2_nor3_2
 xg2 p2_n hold2 p1fb PD VDD VSS sg13g2_nor3_2
 
 * gap delay, sensed at the driven phases
-xgap1 p1fb P1 VDD VSS sg13g2_dlygate4sd2_1
-xgap2 p2fb P2 VDD VSS sg13g2_dlygate4sd2_1
+* 0.74 ns at ff and 1.46 ns at ss, so the corner spread uses most of the 0.7 to 1.5 ns window
+xgap1a p1d P1 VDD VSS sg13g2_dlygate4sd3_1
+xgap1b p1dd p1d VDD VSS sg13g2_dlygate4sd2_1
+xgap1c p1fb p1dd VDD VSS sg13g2_buf_2
+xgap2a p2d P2 VDD VSS sg13g2_dlygate4sd3_1
+xgap2b p2dd p2d VDD VSS sg13g2_dlygate4sd2_1
+xgap2c p2fb p2dd VDD VSS sg13g2_buf_2
 
 * phase drivers, 0.3 pF of switch gates on each main phase
 xpre1 p1_i p1_n VDD VSS sg13g2_buf_4
@@ -30,11 +35,12 @@ xdrv2 P2 p2_i VDD VSS sg13g2_buf_8
 xdrv2b P2B p2_i VDD VSS sg13g2_inv_8
 
 * early phase drivers, 0.1 pF
+* buf_2 makes P1E rise with P1 under its lighter load
 xpre1e p1e_i p1e_n VDD VSS sg13g2_buf_2
-xdrv1e P1E p1e_i VDD VSS sg13g2_buf_4
+xdrv1e P1E p1e_i VDD VSS sg13g2_buf_2
 xdrv1eb P1EB p1e_i VDD VSS sg13g2_inv_4
 xpre2e p2e_i p2e_n VDD VSS sg13g2_buf_2
-xdrv2e P2E p2e_i VDD VSS sg13g2_buf_4
+xdrv2e P2E p2e_i VDD VSS sg13g2_buf_2
 xdrv2eb P2EB p2e_i VDD VSS sg13g2_inv_4
 
 * comparator clocks, rising as the sampling phase falls

@@ -9,11 +9,11 @@ xinp foldn INP tail tail sg13_lv_pmos w=20u l=0.18u ng=8
 xinn foldp INN tail tail sg13_lv_pmos w=20u l=0.18u ng=8
 
 * nmos sinks, 180 uA each, nine bias units
-* l=2u because the sink conductance sets most of the gain
+* l=4u because the sink conductance sets most of the gain
 xsinkp foldp VBN VSS VSS sg13_lv_nmos w=225u l=4u ng=45
 xsinkn foldn VBN VSS VSS sg13_lv_nmos w=225u l=4u ng=45
 
-* nmos cascodes, 60 uA each
+* nmos cascodes, 60 uA each, at the density of the bias cascode
 xcasnp OUTP VBNC foldp VSS sg13_lv_nmos w=22.5u l=1u ng=6
 xcasnn OUTN VBNC foldn VSS sg13_lv_nmos w=22.5u l=1u ng=6
 
@@ -26,12 +26,12 @@ xsrcp topp cmc VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12
 xsrcn topn cmc VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12
 
 * cmfb sense capacitors, 60 fF each
-xccp OUTP cmc cap_cmim w=6.3u l=6.3u
-xccn OUTN cmc cap_cmim w=6.3u l=6.3u
+xccp cmc OUTP cap_cmim w=6.3u l=6.3u
+xccn cmc OUTN cap_cmim w=6.3u l=6.3u
 
 * cmfb refresh capacitors, 24 fF each
-xcrp rop rcp cap_cmim w=4u l=4u
-xcrn ron rcn cap_cmim w=4u l=4u
+xcrp rcp rop cap_cmim w=4u l=4u
+xcrn rcn ron cap_cmim w=4u l=4u
 
 * refresh onto the sense capacitors while sampling
 xs1pn rop PHS OUTP VSS sg13_lv_nmos w=0.5u l=0.3u

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below was shown with a failing case, the plan was changed, and the last column names the test or run that now covers it. A second review of the plan (cases S1 and S2) was taken along with the first transistor landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Noise of 0.15 LSB rms and 0.5 LSB peak of tracking distortion, each at its first allocation, put the model at 44.5 to 45.0 dB against the 46 dB row.
+     - misses a row
+     - Errors are budgeted as powers: noise 0.08 LSB rms, tracking 0.14 LSB peak at 2 MHz, back-end gain and step 0.5 %, 47.3 dB in total.
+     - sndr and sfdr rows on the model, with a run that prints the loss of each source alone (not built yet, listed in signoff/pending)
+   * - R2
+     - 60 dB over +/-0.25 V at ss_cold needs gm ro of 63 from four devices 25 mV past their knee.
+     - misses a row
+     - Back-end A0 of 55 dB (beta A of 250) over the used residue, output devices near 0.08 V overdrive with L of 0.5 um or more. Case S2 widens the range.
+     - gain row at every corner with 10 samples, and the plot of open-loop gain against output level
+   * - R3
+     - A second wake for the trim code and a 176-period dnl run broke the CPU budget.
+     - misses the CI aim
+     - The picked trim code is applied in the same ngspice run through libngspice. dnl is one run for each transition. Whole-converter benches set minutes = 60.
+     - staircase, function and dnl benches, and the seconds per period in the README
+   * - R4
+     - The PMOS input pair near minimum length leaves only 0.10 to 0.14 V for its tail at -20 C.
+     - margin
+     - Tail sized for VDSsat of 0.1 V or less, VCMI may go down to 0.30 V.
+     - settling and loop1 at ss_cold, loop1 prints the tail VDS
+   * - R5
+     - The MDAC sample lags the pin by R times 0.41 pF, which the redundancy budget left out.
+     - margin
+     - Skew is 0.6 ns plus R C with R of 1 kohm or less at mid-rail at ss_cold, and the threshold is measured through the real input network.
+     - threshold row, whose bench drives the stage-1 comparators through 100 ohm, the MDAC gates and capacitors and the ladder
+   * - R6
+     - Swapping the inputs of an SC CMFB maps the circuit onto itself, so the planted fault cmfb_polarity could not be caught.
+     - blocks CI
+     - Replaced by ota1_tail_ratio, one finger of four in the stage-1 tail mirror.
+     - faults check on spec:settling
+   * - R7
+     - With the switches frozen the CMFB control node has no DC path, so .op leaves the common-mode loop open.
+     - blocks four rows
+     - The loop benches take the control nodes from a clocked transient, hold them through a DC-only path for .op and .ac, and break the loop with a Tian probe.
+     - loop1 and loop2, which fail when the output common mode is more than 20 mV from VCM
+   * - R8
+     - The pins have no reset, so DOUT is unknown for four periods in Icarus.
+     - misses a row
+     - PD clears every register of birsta_logic.
+     - reset test in Icarus (make logic)
+   * - R9
+     - A clock running through power-down writes an unbiased level onto the CMFB capacitors, and a converter with its OTAs off reads 127 or 128 at mid-scale.
+     - misses a row
+     - PD holds the clock generator, the CMFB capacitors keep their charge, Cr is at least 0.3 Cc, and wake is measured near full scale.
+     - wake row of the staircase bench
+   * - R10
+     - A 48-point sweep spans +/-11.7 mV and can miss the stage-1 transition.
+     - row met for the wrong reason
+     - A coarse search on the raw D1 centres the sweep, and the measure fails when D1 does not change inside it.
+     - dnl bench, and the unit test in which the transition lies outside the record
+   * - R11
+     - Eight inputs resolve the step only to 1/8 code, so the picked code can be 1.28 steps off.
+     - margin
+     - Trim residue budgeted at 0.32 % and 0.20 LSB.
+     - dnl row, and trim-procedure tests with step errors of both signs
+   * - S1
+     - At 3 kohm of input-gate resistance at ss_cold, tracking distortion costs the real converter 2.6 dB, while the model has no input for it and still reads 47.7 dB.
+     - misses a row unseen
+     - The stage-1 input gates are sized for 0.85 kohm at mid-rail at ss_cold. The model must take a measured tracking error from a stage1_mdac bench that samples a 2 MHz sine through 100 ohm at every corner.
+     - not built yet (the model lands later), listed in signoff/pending
+   * - S2
+     - Normal residues reach +/-0.5 V differential, while gain was required only to +/-0.35 V, so an amplifier that falls to 40 dB at 0.22 V per side passes the planned gain bench with 2.2 % of real error.
+     - misses a row unseen
+     - The gain row is measured with residues out to +/-0.5 V differential, mismatch included, at every corner.
+     - gain row
