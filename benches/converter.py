@@ -38,7 +38,10 @@ class Plan:
     def add(self, label, vin, test=0, force=NO_FORCE, pd=0, count=1):
         start = len(self.samples)
         for _ in range(count):
-            self.samples.append({"vin": vin, "test": test, "force": force, "pd": pd})
+            # RAWOUT of a sample is read LATENCY edges later, and only while TEST is high. With no decision
+            # forced DOUT is the same in both modes, so TEST simply stays high that long after a test section.
+            held = any(sample["asked"] for sample in self.samples[-decode.LATENCY - 1:])
+            self.samples.append({"vin": vin, "asked": test, "test": test or int(held and not pd), "force": force, "pd": pd})
         self.marks.setdefault(label, []).extend(range(start, len(self.samples)))
 
     def flush(self, label, vin=0.0, test=0):
@@ -97,8 +100,8 @@ def deck(plan, environment, trim_code):
         f"vib sib 0 {vdd}", "iib sib ibias 20u",
         "",
         "* input through 100 ohm per side",
-        f"vinp sinp 0 pwl({pwl(positive)})", "voffp sinp oinp 0", "rinp oinp vinp 100",
-        f"vinn sinn 0 pwl({pwl(negative)})", "voffn sinn oinn 0", "rinn oinn vinn 100",
+        f"vinp sinp 0 pwl({pwl(positive)})", "voffp oinp sinp 0", "rinp oinp vinp 100",
+        f"vinn sinn 0 pwl({pwl(negative)})", "voffn oinn sinn 0", "rinn oinn vinn 100",
         "",
         "* clock and control pins",
         f"vclk sclk 0 pulse(0 {vdd} {FIRST_EDGE} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})", "rclk sclk clk 50",
@@ -166,12 +169,13 @@ class Run:
         return total / (edge(last + 1) - edge(first))
 
 
-def add_trim(plan, label):
+def add_trim(plan, label, flush):
     """Eight inputs below +Vref/4, each with D1 forced to 0 and then to +1."""
     for vin in trim.trim_inputs():
         plan.add(label, vin, test=1, force=FORCE_ZERO)
         plan.add(label, vin, test=1, force=FORCE_PLUS)
-    plan.flush(label + "_flush", test=1)
+    if flush:
+        plan.flush(label + "_flush", test=1)
 
 
 def code_changes(codes, samples):
@@ -181,11 +185,22 @@ def code_changes(codes, samples):
     return changes
 
 
-def wake_and_trim(plan, wake_periods, vin_wake):
-    plan.add("off", vin_wake, pd=1, count=3)
-    plan.add("wake", vin_wake, count=wake_periods)
-    add_trim(plan, "trim")
-    add_trim(plan, "confirm")
+def power_up(plan, wake_input=None):
+    """Clear the logic, let every CMFB settle from the operating point, and optionally cycle PD for the wake row.
+
+    The CMFB control nodes have no DC path, so the operating point leaves them about 15 mV from their steady
+    state, which with the CMFB gain puts the outputs near a rail. Sixteen periods of refresh bring them in.
+    """
+    plan.add("clear", 0.0, pd=1, count=2)
+    plan.add("settle", 0.0, count=16)
+    if wake_input is not None:
+        plan.add("off", wake_input, pd=1, count=3)
+        plan.add("wake", wake_input, count=10)
+
+
+def trim_sections(plan):
+    add_trim(plan, "trim", flush=True)
+    add_trim(plan, "confirm", flush=False)
 
 
 def trim_in_run(run):
@@ -216,7 +231,8 @@ def wake_time(run, codes):
 
 def staircase_bench(environment, folder):
     plan = Plan()
-    wake_and_trim(plan, 20, 0.45)
+    power_up(plan, wake_input=0.45)
+    trim_sections(plan)
     levels = [(4 + 8 * index - 127.5) * LSB for index in range(32)]
     for level in levels:
         plan.add("levels", level)
@@ -230,14 +246,20 @@ def staircase_bench(environment, folder):
     print(f"trim_code = {picked}")
     print(f"trim_measured_pct = {100 * (np.mean(measured) / 64 - 1):.4f}")
     print(f"trim_residual_pct = {abs(confirm(run, codes)):.4f}")
-    print(f"wake_ns = {wake_time(run, codes):.1f}")
     print(f"error_lsb = {staircase.staircase_error(outputs).worst_lsb:.4f}")
     print(f"sec_per_period = {run.seconds / len(plan.samples):.3f}")
+    wake = [codes[sample][0] for sample in plan.marks["wake"]]
+    print("wake codes: " + " ".join(map(str, wake)))
+    try:
+        print(f"wake_ns = {wake_time(run, codes):.1f}")
+    except RuntimeError as error:
+        print(f"no wake figure: {error}")
 
 
 def function_bench(environment, folder):
     plan = Plan()
-    wake_and_trim(plan, 12, 0.45)
+    power_up(plan)
+    trim_sections(plan)
     amplitude = 0.5 * 10 ** (-1 / 20)
     cycles, points = 7, 64
     wave = [amplitude * np.sin(2 * np.pi * cycles * index / points) for index in range(points)]
@@ -265,7 +287,8 @@ def dnl_bench(environment, folder):
         raise SystemExit(f"transition must be -1 or 1, not {side}")
     threshold = side * VREF / 4
     plan = Plan()
-    wake_and_trim(plan, 10, 0.45)
+    power_up(plan)
+    trim_sections(plan)
     coarse = [threshold + step * 8e-3 for step in range(-8, 8)]
     for level in coarse:
         plan.add("coarse", level, test=1)

@@ -64,25 +64,27 @@ xload outp outn lxp lxn lop lon vrefp vrefn vcm vcmi p1 p1b p1e p2 p2b 0 vdd p2 
 rlop lop vcm 10k
 rlon lon vcm 10k
 
+* the cmfb node starts near its steady state, because the op has no dc path there and would leave the outputs railed for many periods
 .nodeset v(vbn)=0.33 v(vbnc)=0.59 v(vbp)=0.74 v(vbpc)=0.49 v(xota.cmc)=0.74 v(outp)=0.6 v(outn)=0.6
+.ic v(xota.cmc)={vdd - 0.47} v(outp)=0.6 v(outn)=0.6
 
 .control
 save v(outp) v(outn) v(vrefp) v(vrefn)
-tran 50p 1025n
+tran 0.5n 1025n
 let vod = v(outp) - v(outn)
 
-* residue at the end of each amplify phase
-meas tran r0 find vod at=524.2n
-meas tran ra find vod at=574.2n
-meas tran rb find vod at=624.2n
-meas tran rc find vod at=674.2n
-meas tran rd find vod at=724.2n
-meas tran re find vod at=774.2n
-meas tran rf find vod at=824.2n
-meas tran rg find vod at=874.2n
-meas tran rh find vod at=924.2n
-meas tran rmid find vod at=974.2n
-meas tran rup find vod at=1024.2n
+* residue at the end of each amplify phase, before the load's early phase opens its top plates
+meas tran r0 find vod at=523.6n
+meas tran ra find vod at=573.6n
+meas tran rb find vod at=623.6n
+meas tran rc find vod at=673.6n
+meas tran rd find vod at=723.6n
+meas tran re find vod at=773.6n
+meas tran rf find vod at=823.6n
+meas tran rg find vod at=873.6n
+meas tran rh find vod at=923.6n
+meas tran rmid find vod at=973.6n
+meas tran rup find vod at=1023.6n
 meas tran vref find v(vrefp) at=1024.2n
 meas tran vrefn find v(vrefn) at=1024.2n
 

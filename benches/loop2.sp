@@ -69,8 +69,8 @@ itc 0 cms dc 0 ac 0
 
 * dc-only holds of the capacitor charges, opened during the transient
 * at dc they close both loops with the charge the transient left on cf and cc
-rav1 op ocm 100meg
-rav2 on ocm 100meg
+* behavioural average, because rshunt on every node pulls a 100 Mohm average far from the outputs
+bav ocm 0 v = (v(op) + v(on))/2
 rhcm ocm hcm1 1g
 lhcm hcm1 hcm2 1e6
 vhcm hcm2 xota.cmc dc 0
@@ -85,7 +85,7 @@ vhn hn2 xn dc 0
 
 .control
 save v(outp) v(outn) v(op) v(on) v(xp) v(xn) v(xota.cmc) v(cms) v(vdd) v(xota.tail) i(vtp) i(vtc)
-tran 50p 1.5u
+tran 0.5n 1.5u
 
 * charges at the end of the last amplify phase
 meas tran vop find v(op) at=1.474u
@@ -141,6 +141,13 @@ let phdm = 180/pi*cph(tdm)
 meas ac ugf_dm when magdm=1 fall=1
 meas ac phu_dm find phdm when magdm=1 fall=1
 let pmdm = 180 + phu_dm
+* cph unwraps from the first frequency, so bring the margin back into (-180, 180]
+while pmdm gt 180
+  let pmdm = pmdm - 360
+end
+while pmdm le -180
+  let pmdm = pmdm + 360
+end
 let t0dm = db(magdm[0])
 set pmdm = "$&pmdm"
 set ugfdm = "$&ugf_dm"
@@ -159,6 +166,13 @@ meas ac ugf_cm when magcm=1 fall=1
 meas ac phu_cm find phcm when magcm=1 fall=1
 
 let pmcm = 180 + phu_cm
+* cph unwraps from the first frequency, so bring the margin back into (-180, 180]
+while pmcm gt 180
+  let pmcm = pmcm - 360
+end
+while pmcm le -180
+  let pmcm = pmcm + 360
+end
 echo "out_cm_v = $outcm"
 echo "out_cm_tran_v = $outcm_tran"
 echo "tail_vds_v = $tailvds"

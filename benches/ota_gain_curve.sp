@@ -28,8 +28,8 @@ vfn outp fbn dc 0.25
 lfn fbn inn 1e6
 
 * cmfb at dc: the sense capacitor holds VCM - VBP, as the refresh leaves it
-rav1 outp ocm 100meg
-rav2 outn ocm 100meg
+* behavioural average, because rshunt on every node pulls a 100 Mohm average far from the outputs
+bav ocm 0 v = (v(outp) + v(outn))/2
 lcm ocm hcm 1e6
 vhcm hcm xota.cmc dc 0
 

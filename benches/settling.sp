@@ -23,30 +23,32 @@ rt2 st2 trim2 100
 vt3 st3 0 0
 rt3 st3 trim3 100
 
-* clock: six normal periods, then two with a 250 ns amplify phase
-.param t=50n
-vclk sclk 0 pwl(0 0 5n 0 5.1n {vdd} 30n {vdd} 30.1n 0
-+ 55n 0 55.1n {vdd} 80n {vdd} 80.1n 0 105n 0 105.1n {vdd} 130n {vdd} 130.1n 0
-+ 155n 0 155.1n {vdd} 180n {vdd} 180.1n 0 205n 0 205.1n {vdd} 230n {vdd} 230.1n 0
-+ 255n 0 255.1n {vdd} 280n {vdd} 280.1n 0
-+ 530n 0 530.1n {vdd} 555n {vdd} 555.1n 0
-+ 805n 0 805.1n {vdd} 830n {vdd} 830.1n 0)
+* clock: ten normal periods, then two with a 250 ns amplify phase
+vclk sclk 0 pwl(0 0 5n 0 5.1n {vdd} 30n {vdd} 30.1n 0 55n 0 55.1n {vdd} 80n {vdd}
++ 80.1n 0 105n 0 105.1n {vdd} 130n {vdd} 130.1n 0 155n 0 155.1n {vdd} 180n {vdd}
++ 180.1n 0 205n 0 205.1n {vdd} 230n {vdd} 230.1n 0 255n 0 255.1n {vdd} 280n {vdd}
++ 280.1n 0 305n 0 305.1n {vdd} 330n {vdd} 330.1n 0 355n 0 355.1n {vdd} 380n {vdd}
++ 380.1n 0 405n 0 405.1n {vdd} 430n {vdd} 430.1n 0 455n 0 455.1n {vdd} 480n {vdd}
++ 480.1n 0 505n 0 505.1n {vdd} 530n {vdd} 530.1n 0 780n 0 780.1n {vdd} 805n {vdd}
++ 805.1n 0)
 rclk sclk clk 50
 
-* input alternates between -0.49 V and +0.49 V, the residue swings 0.48 V from its reset
-vinp sinp 0 pwl(0 0.355 40n 0.355 41n 0.845 90n 0.845 91n 0.355 140n 0.355 141n 0.845
-+ 190n 0.845 191n 0.355 240n 0.355 241n 0.845 520n 0.845 521n 0.355)
-vinn sinn 0 pwl(0 0.845 40n 0.845 41n 0.355 90n 0.355 91n 0.845 140n 0.845 141n 0.355
-+ 190n 0.355 191n 0.845 240n 0.845 241n 0.355 520n 0.355 521n 0.845)
+* input alternates between +0.49 V and -0.49 V, the residue swings 0.48 V from its reset
+vinp sinp 0 pwl(0 0.845 41n 0.845 42n 0.355 91n 0.355 92n 0.845 141n 0.845 142n 0.355 191n 0.355
++ 192n 0.845 241n 0.845 242n 0.355 291n 0.355 292n 0.845 341n 0.845 342n 0.355 391n 0.355
++ 392n 0.845 441n 0.845 442n 0.355 491n 0.355 492n 0.845 766n 0.845 767n 0.355)
+vinn sinn 0 pwl(0 0.355 41n 0.355 42n 0.845 91n 0.845 92n 0.355 141n 0.355 142n 0.845 191n 0.845
++ 192n 0.355 241n 0.355 242n 0.845 291n 0.845 292n 0.355 341n 0.355 342n 0.845 391n 0.845
++ 392n 0.355 441n 0.355 442n 0.845 491n 0.845 492n 0.355 766n 0.355 767n 0.845)
 rinp sinp vinp 100
 rinn sinn vinn 100
 
 .save v(r1p) v(r1n) v(p2)
-.tran 1n 800n
+.tran 1n 1050n
 .control
 run
-meas tran amp1 when v(p2)=0.57 rise=6
-meas tran amp2 when v(p2)=0.57 rise=7
+meas tran amp1 when v(p2)=0.57 rise=11
+meas tran amp2 when v(p2)=0.57 rise=12
 let out = v(r1p) - v(r1n)
 let at1 = amp1 + 22n
 let end1 = amp1 + 240n

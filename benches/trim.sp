@@ -12,17 +12,17 @@ vtest stest 0 {vdd}
 rtest stest test 100
 vf1 sf1 0 {vdd}
 rf1 sf1 f1 100
-vf0 sf0 0 pulse(0 {vdd} 257n 100p 100p 49.8n 100n)
+vf0 sf0 0 pulse(0 {vdd} 557n 100p 100p 49.8n 100n)
 rf0 sf0 f0 100
 
-* trim code counts up every two samples from sample 4
-vt0 st0 0 pulse(0 {vdd} 307n 100p 100p 99.8n 200n)
+* trim code counts up every two samples from sample 10, after the CMFB has settled
+vt0 st0 0 pulse(0 {vdd} 607n 100p 100p 99.8n 200n)
 rt0 st0 trim0 100
-vt1 st1 0 pulse(0 {vdd} 407n 100p 100p 199.8n 400n)
+vt1 st1 0 pulse(0 {vdd} 707n 100p 100p 199.8n 400n)
 rt1 st1 trim1 100
-vt2 st2 0 pulse(0 {vdd} 607n 100p 100p 399.8n 800n)
+vt2 st2 0 pulse(0 {vdd} 907n 100p 100p 399.8n 800n)
 rt2 st2 trim2 100
-vt3 st3 0 pulse(0 {vdd} 1007n 100p 100p 799.8n 1600n)
+vt3 st3 0 pulse(0 {vdd} 1307n 100p 100p 799.8n 1600n)
 rt3 st3 trim3 100
 
 vclk sclk 0 pulse(0 {vdd} 5n 100p 100p 24.9n 50n)
@@ -35,14 +35,14 @@ rinp sinp vinp 100
 rinn sinn vinn 100
 
 .save v(r1p) v(r1n)
-.tran 1n 1805n
+.tran 1n 2105n
 .control
 run
 let out = v(r1p) - v(r1n)
 let steps = vector(16)
 let code = 0
 while code < 16
-  let first = 5n + 50n * (4 + 2 * code + 1) - 1n
+  let first = 5n + 50n * (10 + 2 * code + 1) - 1n
   let second = first + 50n
   meas tran zero find out at=$&first
   meas tran plus find out at=$&second

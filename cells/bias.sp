@@ -6,8 +6,9 @@ xpdn pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * nmos reference, 20 uA from the pin
 * the resistor drop above the diode sets VBNC, so sinks sit about 0.2 V above VSS at every corner
+* l=22u moves 30 mV of headroom from the sinks to the cascodes for the lowest output level at ss
 * units of 25 um (5 fingers) at l=4u, 0.8 uA/um, copied by every OTA sink
-xrn IBIAS VBN VSS rppd w=0.5u l=25u b=0
+xrn IBIAS VBN VSS rppd w=0.5u l=22u b=0
 xn0c VBN IBIAS nref VSS sg13_lv_nmos w=7.5u l=1u ng=2
 xn0 nref VBN VSS VSS sg13_lv_nmos w=25u l=4u ng=5
 xrnc IBIAS VBNC VSS rppd w=0.5u l=4u b=0
@@ -21,8 +22,8 @@ xp1c VBP VBPC pref VDD sg13_lv_pmos w=20u l=1u ng=4
 xp1 pref VBP VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4
 
 * power-down clamps
-* IBIAS flows into the VBN clamp while PD is high
-xcbn VBN PD VSS VSS sg13_lv_nmos w=2u l=0.13u
+* VBN stays biased, because IBIAS alone needs about 0.7 us to recharge the 40 pF of sink gates.
+* The clamped cascode gates cut every sink off instead, and IBIAS keeps flowing through the diode.
 xcbnc VBNC PD VSS VSS sg13_lv_nmos w=1u l=0.13u
 xcbp VBP pdb VDD VDD sg13_lv_pmos w=2u l=0.13u
 xcbpc VBPC pdb VDD VDD sg13_lv_pmos w=2u l=0.13u

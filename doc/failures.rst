@@ -1,0 +1,61 @@
+Design failures
+===============
+
+Each entry is a failure met while the first transistor cut was brought up, with its cause and its fix.
+
+Blocks
+------
+
+IBIAS not connected
+   The first bias netlist had the NMOS diode on VBN with no path from the IBIAS pin, so every bias rail collapsed. IBIAS now enters an rppd above a cascoded NMOS diode.
+
+Back-end OTA gain of 41 dB
+   With L = 0.5 um the NMOS sinks had gm/gds near 17. The sinks went to L = 4 um, the NMOS cascodes to 1 um and the input pairs to 0.18 and 0.25 um, which gave 49.7 dB (stage 1) and 50.7 dB (back end). The back-end figure is still short of the planned 55 dB and the gain row stays open.
+
+Output common mode 110 mV low
+   Half of the top current was on the CMFB node, the mirrors were plain diodes and finger widths differed. With a switched-capacitor CMFB the output error equals the control voltage minus VBP. All of the top current now sits on the CMFB node, the cascode biases are set by resistors and finger widths match, which leaves 5 to 11 mV.
+
+Slow folding node
+   NMOS cascodes of L = 2 um put about 300 fF on the folding node and the open-loop phase at unity gain was -144 degrees. L = 1 um at the density of the bias cascode gives -122 degrees.
+
+Bias cascode body
+   The bias cascode had its body on IBIAS. It is on VSS now, like the OTA cascodes.
+
+Net names equal but for case
+   Internal nets clk, dh and dl of the clock generator and the decision cell were the ports CLK, DH and DL, because SPICE ignores case. The clock buffer drove the CLK pin and the decision outputs were shorted to the multiplexers. The internal nets were renamed.
+
+SR latch hysteresis
+   With the NAND latch straight on the StrongARM outputs, its input capacitance depended on the stored state, and at ss_cold a 120 mV input kept Q high. buf_1 cells now sit between them.
+
+Metastable latch start
+   The symmetric SR latch started at Q = 0.575 V. The QB side uses nand2_2, so the latch always starts on one side.
+
+Ladder switches too small
+   Power-down switches of 40/20 um dropped 6 mV and moved T5 - T3 by 2.6 mV. At 160/100 um the tap error is 0.6 mV.
+
+Early phases rising first
+   P1E and P2E rose 30 to 50 ps before P1 and P2, which widened the spread of the gap to 2.17 times against a window of 2.14. Driving them with buf_2 makes them rise with the main phases.
+
+Comparator kickback
+   Input pairs of 8/0.5 um moved the systematic threshold to +/-134.5 mV at tt. The pairs are back at 4/0.5 um, which leaves 1.5 mV.
+
+Testbenches
+-----------
+
+No operating point with the CMFB
+   A switched-capacitor CMFB node, a summing node and a bridge node have no DC path, so gmin stepping failed. Every bench runs with a 1 Gohm shunt on each node (ngspice rshunt), which holds no charge that matters within a clock period.
+
+Outputs railed after the operating point
+   The shunt starts each CMFB control node at 0 V, the PMOS sources are then fully on and the outputs sit at the upper rail. Six periods were not enough for the refresh to pull them back, and the stage-1 residue was 0.17 V where 0.47 V was due. The benches start every CMFB control node at vdd - 0.47 V (.ic), which is within 55 mV of the steady state at every corner.
+
+Phase-margin benches without an operating point
+   The summing nodes, the CMFB node and the trim bridge nodes float in the amplify phase. The loop benches hold them at their clocked steady state through DC-only paths (1 ohm and 1 MH from a source set by the transient).
+
+Whole-converter runs without device models
+   libngspice does not read the .spiceinit start-up file, so the OSDI models of the MOS devices were never loaded. The converter testbench now runs the file's commands itself before it loads the deck.
+
+Transient step capped by the print step
+   ngspice caps the time step at the print step of .tran when no maximum is given, so .tran 0.1n took over 600 time points a period. The benches use a print step of 1 ns and the default relative tolerance, which halved the run time and moved the measured residues by less than 10 uV.
+
+Comparator threshold bench too slow
+   A 66-period input staircase took about 4 minutes a run. A bisection that halts the transient, reads Q, and sets the next input needs 17 periods.

@@ -1,0 +1,79 @@
+# Birsta
+
+Birsta is an 8-bit, 20 MS/s pipelined ADC for the I or Q baseband of a zero-IF radio receiver, on IHP SG13G2 with sg13_lv devices (1.14 to 1.26 V, -20 to 85 C). Six 1.5-bit stages and a 2-bit flash convert a 1 Vpp differential input at 0.6 V common mode. There is no front sample-and-hold: the 0.5-bit redundancy of each stage absorbs comparator error and sampling skew within +/-Vref/4. The first stage carries a 4-bit trim of its reference step, a binary cap_cmim array behind a series bridge capacitor on the summing node, set once in production through the test mode, so the finite gain of its amplifier is trimmed out instead of designed out.
+
+```
+ VINP/VINN --+--> stage1 --> stage2 --> stage3 --> stage4 --> stage5 --> stage6 --> flash
+             |      | D1        | D2        | D3        | D4        | D5        | D6      | F
+ TRIM[3:0] --+      +-----------+-----------+-----+-----+-----------+-----------+---------+
+ TEST, F1, F0 --> stage-1 decision                 v
+                                      birsta_logic --> DOUT[7:0], RAWOUT[13:0]
+ CLK --> clockgen --> P1, P1E, P2, P2E, CK1, CK2 to every stage
+ IBIAS, PD --> bias --> every OTA        VREFP/VREFN --> ladder --> every comparator
+```
+
+## Results
+
+Every figure below is from the transistor schematic with estimated wire loads (no layout is drawn yet), simulated in ngspice by `signoff`. The run that made each figure is named beside it.
+
+RESULTS_TABLE
+
+## Getting started
+
+The project needs `signoff` (the sign-off command installed on the machine), ngspice 45 with libngspice, Icarus Verilog and Python 3 with numpy and pytest; the Makefile installs the Python packages when they are missing. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+Run the whole converter at the typical corner (trim, confirmation and a 64-sample sine):
+
+    make function
+
+Run the tests (the Icarus reset test of the logic and the pytest suite of the product code):
+
+    make test
+
+`.ci/run` runs the tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.14 to 1.26 V | one supply for analog and logic |
+| VINP, VINN | input | 0.6 V +/- 0.25 V | differential input, driven through 100 ohm |
+| VREFP, VREFN | input | 0.85 V, 0.35 V | references, 21 pF each on chip |
+| VCM, VCMI | input | 0.6 V, 0.35 V | output and amplifier-input common mode |
+| IBIAS | input | 20 uA into the pin | master bias current |
+| CLK | input | 20 MHz | high is the stage-1 sampling phase |
+| PD | input | CMOS | power-down: bias, ladder and OTAs off, clock held, CMFB charge kept, logic cleared |
+| TRIM[3:0] | input | CMOS | stage-1 reference step of (0.25 c - 0.5) % for code c |
+| TEST | input | CMOS | test mode: raw decisions on RAWOUT, forcing allowed |
+| FORCE[1:0] | input | CMOS | with TEST high: 01 forces D1 = -1, 10 forces 0, 11 forces +1 |
+| DOUT[7:0] | output | CMOS | corrected code, 126 + sum D_k 2^(7-k) + F |
+| RAWOUT[13:0] | output | CMOS | {D1H, D1L, ..., D6H, D6L, F[1:0]} of the same sample in test mode, zero otherwise |
+
+DOUT of a sample appears at the fifth rising CLK edge after the edge that starts its sampling phase.
+
+## Blocks
+
+Each leaf block is one hand-written SPICE subcircuit in `cells/`. The levels in `levels/` hold only instances and estimated wire loads (the kit's cparasitic).
+
+| Cell | Contents |
+|---|---|
+| stage1_mdac | flip-around MDAC, Cf = 4 x 50 fF and Cs 0.5 % smaller per side, bottom-plate sampling with early-opening top plates, three-level reference selection, transmission gates |
+| stage1_trim | binary array of 15 smallest cap_cmim units behind a 10.4 fF bridge per side, its reference bus and code switches |
+| stage1_ota | folded-cascode OTA, PMOS input pair, switched-capacitor CMFB, power-down |
+| backend_mdac | the back-end MDAC, Cs = Cf = 100 fF per side |
+| backend_ota | the stage-2 to stage-6 OTA |
+| comparator | StrongARM with input and reference pairs, NAND SR latch |
+| ladder | 8-segment rppd ladder with decoupled taps and power-down switches |
+| decision | thermometer decoding, force multiplexer and reference-switch drivers from sg13g2 standard cells |
+| clockgen | non-overlapping phases with early phases, from sg13g2 standard cells |
+| bias | mirrors of IBIAS and cascode biases, power-down clamps |
+
+`rtl/birsta_logic.sv` captures the decisions, aligns them, applies the overlap correction and drives RAWOUT. The transistor benches do not model the logic: they write the decision waveforms, and `birsta/decode.py` runs `birsta_logic` on them in Icarus, so the RTL decodes every transistor run. The production trim procedure, the staircase, DNL and spectrum measures are in the Python package `birsta/`.
+
+## Simulation time
+
+SIMULATION_TIME
+
+## Open items
+
+`signoff/pending` lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet (the real-number model, the layouts and their extraction, the OpenROAD flow, the logic bench and two planted faults). The design review of the plan and its status is in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.rst`.
