@@ -17,8 +17,9 @@ deps:
 logic: deps
 	mkdir -p build/logic
 	iverilog -g2012 -Wall -o build/logic/reset.vvp rtl/birsta_logic.sv sim/reset_tb.sv
-	cd build/logic && vvp -n reset.vvp | tee reset.log
-	@grep -q "^unknown_outputs = 0$$" build/logic/reset.log || { echo "reset test failed"; exit 1; }
+	cd build/logic && vvp -n reset.vvp > reset.log; status=$$?; cat reset.log; exit $$status
+	@grep -q "^unknown_outputs = 0$$" build/logic/reset.log || { echo "reset test failed: unknown outputs"; exit 1; }
+	@grep -q "^pd_clear_failures = 0$$" build/logic/reset.log || { echo "reset test failed: PD does not clear"; exit 1; }
 
 test: deps logic
 	$(PYTHON) -m pytest -q tests

@@ -1,7 +1,4 @@
-"""Whole-converter testbench on transistors: wake, trim, then a staircase, a sine or a DNL sweep.
-
-Run by signoff as a command bench: python3 benches/converter.py staircase|function|dnl
-"""
+"""Whole-converter testbench on transistors, run by signoff as a command bench."""
 
 import os
 import sys
@@ -61,17 +58,20 @@ def pwl(points):
     return " ".join(f"{t:.5e} {v:.6g}" for t, v in points)
 
 
+def pin_levels(sample):
+    return {"pd": sample["pd"], "test": sample["test"], "f1": sample["force"] >> 1, "f0": sample["force"] & 1}
+
+
 def stimulus(plan, vdd):
     """PWL sources: the input changes during the previous amplify phase, the control pins just after the sampling edge."""
-    inputs, pins = [(0.0, plan.samples[0]["vin"])], {name: [(0.0, 0.0)] for name in ("pd", "test", "f1", "f0")}
-    pins["pd"] = [(0.0, vdd * plan.samples[0]["pd"])]
-    for index, sample in enumerate(plan.samples):
-        change = edge(index) - 0.4 * PERIOD
-        if index and sample["vin"] != plan.samples[index - 1]["vin"]:
+    inputs = [(0.0, plan.samples[0]["vin"])]
+    pins = {name: [(0.0, vdd * level)] for name, level in pin_levels(plan.samples[0]).items()}
+    for index, sample in enumerate(plan.samples[1:], start=1):
+        if sample["vin"] != plan.samples[index - 1]["vin"]:
+            change = edge(index) - 0.4 * PERIOD
             inputs += [(change, plan.samples[index - 1]["vin"]), (change + 1e-9, sample["vin"])]
-        levels = {"pd": sample["pd"], "test": sample["test"], "f1": sample["force"] >> 1, "f0": sample["force"] & 1}
-        for name, level in levels.items():
-            if index and vdd * level != pins[name][-1][1]:
+        for name, level in pin_levels(sample).items():
+            if vdd * level != pins[name][-1][1]:
                 at = edge(index) + 2e-9 if name != "pd" else edge(index) - 0.2 * PERIOD
                 pins[name] += [(at, pins[name][-1][1]), (at + 0.2e-9, vdd * level)]
     return inputs, pins
@@ -195,7 +195,7 @@ def power_up(plan, wake_input=None):
     plan.add("settle", 0.0, count=16)
     if wake_input is not None:
         plan.add("off", wake_input, pd=1, count=3)
-        plan.add("wake", wake_input, count=10)
+        plan.add("wake", wake_input, count=20)
 
 
 def trim_sections(plan):

@@ -18,6 +18,12 @@ Output common mode 110 mV low
 Slow folding node
    NMOS cascodes of L = 2 um put about 300 fF on the folding node and the open-loop phase at unity gain was -144 degrees. L = 1 um at the density of the bias cascode gives -122 degrees.
 
+Back-end gain short at the slow hot corner
+   The gain row misses at ss (1.14 V, 85 C) after three attempts, recorded in doc/attempts/gain_1.txt to gain_3.txt. At the ends of a +/-0.25 V residue the NMOS or the PMOS cascode of the output branch leaves saturation. The row stays open with its best figure.
+
+Slow wake from power-down
+   The power-down clamp pulled VBN to VSS, and the 20 uA of IBIAS alone needed about 0.7 us to recharge the 40 pF of sink gates of six OTAs. The converter read 191 for a 0.45 V input for ten periods after PD fell. VBN now stays biased under PD, the clamped cascode gates cut the sinks off, and IBIAS flows through its diode as it did into the clamp.
+
 Bias cascode body
    The bias cascode had its body on IBIAS. It is on VSS now, like the OTA cascodes.
 
@@ -56,6 +62,21 @@ Whole-converter runs without device models
 
 Transient step capped by the print step
    ngspice caps the time step at the print step of .tran when no maximum is given, so .tran 0.1n took over 600 time points a period. The benches use a print step of 1 ns and the default relative tolerance, which halved the run time and moved the measured residues by less than 10 uV.
+
+Phase margin read 360 degrees high
+   The loop benches unwrap the phase from the first frequency point, and at ss_cold the common-mode margin of loop1 came out as 461 degrees. The margin is now brought into (-180, 180] degrees before it is printed.
+
+Gain read after the next stage had sampled
+   The gain bench read the residue 24.2 ns into each period, after the early phase of the load stage had opened its top plates at 24.0 ns. It now reads at 23.6 ns.
+
+Trim thrown off by the first forced sample
+   The first forced pair after power-up read a back-end change of 58 codes against 63 to 64 for the others, because the CMFB loops were still settling, and the procedure picked code 10 where about 6 was due. The converter benches now allow sixteen periods of refresh before the trim.
+
+Confirmation words lost
+   RAWOUT is zero while TEST is low, and the confirmation's last words came out after the next section had lowered TEST, so the residual read 24 %. TEST now stays high for the latency of the last test-mode sample, which leaves DOUT unchanged because no decision is forced then.
+
+DNL sweep moved the wrong way
+   The offset sources that centre the DNL sweep on the transition found by the coarse search were written with their nodes swapped, so the sweep moved away from the transition and the measure failed as designed. The sources now add the offset.
 
 Comparator threshold bench too slow
    A 66-period input staircase took about 4 minutes a run. A bisection that halts the transient, reads Q, and sets the next input needs 17 periods.

@@ -16,7 +16,23 @@ Birsta is an 8-bit, 20 MS/s pipelined ADC for the I or Q baseband of a zero-IF r
 
 Every figure below is from the transistor schematic with estimated wire loads (no layout is drawn yet), simulated in ngspice by `signoff`. The run that made each figure is named beside it.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Where | Run |
+|---|---|---|---|---|
+| settling | 2 mV | 0.15 to 0.28 mV | every corner | settling |
+| ota1_pm_dm, ota1_pm_cm | 55 deg | 78 to 90, 89 to 101 deg | every corner | loop1 |
+| trim_step | 0.125 % | 0.076 % | tt, 10 samples | trim |
+| ota2_pm_dm, ota2_pm_cm | 55 deg | 64 to 76, 87 to 96 deg | every corner | loop2 |
+| gain | 1 % | 0.88 % (tt), 0.88 % (ss_cold), 0.79 % (ff), 1.36 % (ss, missed) | 10 samples (ss 2) | gain |
+| threshold | 70 mV | 20.5 mV | tt, 20 samples | comparator |
+| function | 1.5 LSB | 0.72 LSB, trim code 6 | tt | function |
+| power | 6.2 mW | 1.89 mW | tt | function |
+| staircase | 1.5 LSB | 0.49 to 0.64 LSB, trim codes 4 to 7 | every corner | staircase |
+| dnl | 0.6 LSB | 0.00 LSB at both transitions (1/8 LSB resolution) | ss | dnl |
+| wake | 1000 ns | see the CI run | every corner | staircase |
+| logic_reset | 0 | 0 unknown outputs | Icarus | logic |
+| model_agreement, sndr, trim_model, logic_bench, flow rows | | not built yet | | |
+
+The block figures come from `signoff sim` runs of each bench, the whole-converter figures from the runs of the function, staircase and dnl benches. The back-end OTA open-loop gain against output level is plotted in `doc/img/backend_ota_gain.png`. The last staircase runs had a wake window of ten periods, in which the converter was still within 3 LSB of its final code, so they printed no wake figure. The window is now twenty periods, and the figure comes from the CI run.
 
 ## Getting started
 
@@ -72,7 +88,11 @@ Each leaf block is one hand-written SPICE subcircuit in `cells/`. The levels in 
 
 ## Simulation time
 
-SIMULATION_TIME
+The analog top (about 1,400 MOS devices, PSP through OSDI) takes 13.6 s of CPU per 50 ns clock period on one thread at tt, printed as `sec_per_period` by `signoff sim signoff/birsta.toml function --corner tt` while seven other simulations shared the eight cores. Runs with more simulations than cores gave 18.6 to 19.4 s. Either figure is above the 6 s that the plan allowed, so the whole-converter benches were cut to what the rows need: one power-up of 16 periods, the wake cycle only in the staircase bench, no flush after the trim confirmation, and one sample per staircase level and per DNL point. A staircase run is about 120 periods, a DNL run about 140 and the function run about 130.
+
+Most of the time is device evaluation (85 % of a transient). ngspice caps its step at the print step of `.tran`, so the benches print at 1 ns and keep the default relative tolerance, which halved the run time against 0.1 ns and 1e-4 and moved residues by less than 10 uV.
+
+CI_TIME
 
 ## Open items
 
