@@ -20,7 +20,7 @@ Every figure below is from the transistor schematic with estimated wire loads (n
 |---|---|---|---|---|
 | settling | 2 mV | 0.15 to 0.28 mV | every corner | settling |
 | ota1_pm_dm, ota1_pm_cm | 55 deg | 78 to 90, 89 to 101 deg | every corner | loop1 |
-| trim_step | 0.125 % | 0.076 % | tt, 10 samples | trim |
+| trim_step | 0.125 % | 0.076 % (tt), 0.047 to 0.072 % (ss, ss_cold, ff) | tt 10 samples, others 2 | trim |
 | ota2_pm_dm, ota2_pm_cm | 55 deg | 64 to 76, 87 to 96 deg | every corner | loop2 |
 | gain | 1 % | 0.88 % (tt), 0.88 % (ss_cold), 0.79 % (ff), 1.36 % (ss, missed) | 10 samples (ss 2) | gain |
 | threshold | 70 mV | 20.5 mV | tt, 20 samples | comparator |
