@@ -7,7 +7,9 @@ stage-1 settling, full-scale residue step into stage 2
 * because the op has no dc path there and would otherwise start them at 0 V with the outputs railed
 .ic v(xs1.xota.cmc)={vdd - 0.47} v(xs2.xota.cmc)={vdd - 0.47}
 
-* force and trim pins low, trim at code 2
+* power-down low, force and trim pins low, trim at code 2
+vpd spd 0 0
+rpd spd pd 100
 vtest stest 0 0
 rtest stest test 100
 vf1 sf1 0 0
@@ -61,8 +63,13 @@ meas tran final2 find out at=$&end2
 let e1 = abs(early1 - final1) * 1000
 let e2 = abs(early2 - final2) * 1000
 let error = (e1 + e2 + abs(e1 - e2)) / 2
+* residue error against the ideal 2 x 0.49 - 0.5 = 0.48 V, before trim
+let r1 = abs(0.48 - abs(final1)) / 0.48 * 100
+let r2 = abs(0.48 - abs(final2)) / 0.48 * 100
+let residue_error = (r1 + r2 + abs(r1 - r2)) / 2
 echo "error_mv = $&error"
 echo "residue_high_v = $&final1"
 echo "residue_low_v = $&final2"
+echo "residue_error_pct = $&residue_error"
 .endc
 .end

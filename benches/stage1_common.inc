@@ -27,5 +27,3 @@ xdcm vcm 0 cap_cmim w=60u l=60u
 xdci vcmi 0 cap_cmim w=60u l=60u
 vib sib 0 {vdd}
 iib sib ibias 20u
-vpd spd 0 0
-rpd spd pd 100

@@ -25,6 +25,10 @@ rt2 st2 trim2 100
 vt3 st3 0 pulse(0 {vdd} 1307n 100p 100p 799.8n 1600n)
 rt3 st3 trim3 100
 
+* power-down over the operating point, released before the third clock edge
+vpd spd 0 pwl(0 {vdd} 90n {vdd} 90.2n 0)
+rpd spd pd 100
+
 vclk sclk 0 pulse(0 {vdd} 5n 100p 100p 24.9n 50n)
 rclk sclk clk 50
 

@@ -40,8 +40,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R6
      - Swapping the inputs of an SC CMFB maps the circuit onto itself, so the planted fault cmfb_polarity could not be caught.
      - blocks CI
-     - Replaced by ota1_tail_ratio, one finger of four in the stage-1 tail mirror.
-     - faults check on spec:settling
+     - Replaced by ota1_tail_ratio, one finger of four in the stage-1 tail mirror. Settling still holds at a quarter of the tail current, so the fault is caught by the residue error before trim.
+     - faults check on spec:stage1_residue
    * - R7
      - With the switches frozen the CMFB control node has no DC path, so .op leaves the common-mode loop open.
      - blocks four rows

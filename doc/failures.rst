@@ -78,5 +78,11 @@ Confirmation words lost
 DNL sweep moved the wrong way
    The offset sources that centre the DNL sweep on the transition found by the coarse search were written with their nodes swapped, so the sweep moved away from the transition and the measure failed as designed. The sources now add the offset.
 
+Planted tail fault not caught by settling
+   With one tail finger of four the stage-1 OTA still settles within 0.2 to 0.7 mV, because 22 ns is about ten time constants even at a quarter of the current. The first check of the fault read 10.4 mV only because its common mode had not settled after six periods. The fault is caught by the project's row stage1_residue instead: the full-scale residue error before trim grows from 1.0 to 1.8 % to 5.3 to 9.6 %, out of the -0.5 to +3.25 % that the trim can correct.
+
+Operating point lost in two mismatch samples
+   Two trim runs at ss_cold (samples 5 and 7) stopped after gmin and source stepping failed. The trim bench now holds PD high over the operating point and releases it before the third clock edge, as the whole-converter benches do.
+
 Comparator threshold bench too slow
    A 66-period input staircase took about 4 minutes a run. A bisection that halts the transient, reads Q, and sets the next input needs 17 periods.

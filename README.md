@@ -19,6 +19,7 @@ Every figure below is from the transistor schematic with estimated wire loads (n
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
 | settling | 2 mV | 0.15 to 0.28 mV | every corner | settling |
+| stage1_residue (project row) | 3.25 % | 0.99 to 1.8 % | every corner | settling |
 | ota1_pm_dm, ota1_pm_cm | 55 deg | 78 to 90, 89 to 101 deg | every corner | loop1 |
 | trim_step | 0.125 % | 0.076 % (tt), 0.047 to 0.072 % (ss, ss_cold, ff) | tt 10 samples, others 2 | trim |
 | ota2_pm_dm, ota2_pm_cm | 55 deg | 64 to 76, 87 to 96 deg | every corner | loop2 |
@@ -28,11 +29,11 @@ Every figure below is from the transistor schematic with estimated wire loads (n
 | power | 6.2 mW | 1.89 mW | tt | function |
 | staircase | 1.5 LSB | 0.49 to 0.64 LSB, trim codes 4 to 7 | every corner | staircase |
 | dnl | 0.6 LSB | 0.00 LSB at both transitions (1/8 LSB resolution) | ss | dnl |
-| wake | 1000 ns | see the CI run | every corner | staircase |
+| wake | 1000 ns | 660 ns (tt) | every corner | staircase |
 | logic_reset | 0 | 0 unknown outputs | Icarus | logic |
 | model_agreement, sndr, trim_model, logic_bench, flow rows | | not built yet | | |
 
-The block figures come from `signoff sim` runs of each bench, the whole-converter figures from the runs of the function, staircase and dnl benches. The back-end OTA open-loop gain against output level is plotted in `doc/img/backend_ota_gain.png`. The last staircase runs had a wake window of ten periods, in which the converter was still within 3 LSB of its final code, so they printed no wake figure. The window is now twenty periods, and the figure comes from the CI run.
+The block figures come from `signoff sim` runs of each bench, the whole-converter figures from the runs of the function, staircase and dnl benches. The back-end OTA open-loop gain against output level is plotted in `doc/img/backend_ota_gain.png`. The staircase runs at the four corners had a wake window of ten periods, in which the converter was still up to 3 LSB from its final code, so they printed no wake figure. With the window at twenty periods, a run at tt gave 660 ns.
 
 ## Getting started
 
@@ -92,7 +93,7 @@ The analog top (about 1,400 MOS devices, PSP through OSDI) takes 13.6 s of CPU p
 
 Most of the time is device evaluation (85 % of a transient). ngspice caps its step at the print step of `.tran`, so the benches print at 1 ns and keep the default relative tolerance, which halved the run time against 0.1 ns and 1e-4 and moved residues by less than 10 uV.
 
-CI_TIME
+A whole CI run (`.ci/run` in a clean clone, eight cores) took 3,321 s of wall time. It failed on two items that were mended afterwards: two trim runs at ss_cold that lost their operating point, and the planted fault, which the settling row could not catch (doc/failures.rst). The block benches with mismatch samples take the first half of the run and the whole-converter benches the second, and on a machine with two cores the run would take well over the 120 minutes that CI allows.
 
 ## Open items
 
