@@ -16,24 +16,25 @@ Birsta is an 8-bit, 20 MS/s pipelined ADC for the I or Q baseband of a zero-IF r
 
 Every figure below is from the transistor schematic with estimated wire loads (no layout is drawn yet), simulated in ngspice by `signoff`. The run that made each figure is named beside it.
 
-| Row | Limit | Figure | Where | Run |
+| Row | Limit | Worst figure | Where | Bench |
 |---|---|---|---|---|
-| settling | 2 mV | 0.15 to 0.28 mV | every corner | settling |
-| stage1_residue (project row) | 3.25 % | 0.99 to 1.8 % | every corner | settling |
-| ota1_pm_dm, ota1_pm_cm | 55 deg | 78 to 90, 89 to 101 deg | every corner | loop1 |
-| trim_step | 0.125 % | 0.076 % (tt), 0.047 to 0.072 % (ss, ss_cold, ff) | tt 10 samples, others 2 | trim |
-| ota2_pm_dm, ota2_pm_cm | 55 deg | 64 to 76, 87 to 96 deg | every corner | loop2 |
-| gain | 1 % | 0.88 % (tt), 0.88 % (ss_cold), 0.79 % (ff), 1.36 % (ss, missed) | 10 samples (ss 2) | gain |
-| threshold | 70 mV | 20.5 mV | tt, 20 samples | comparator |
-| function | 1.5 LSB | 0.72 LSB, trim code 6 | tt | function |
+| settling | 2 mV | 0.28 mV | every corner | settling |
+| stage1_residue (project row) | 3.25 % | 1.80 % | every corner | settling |
+| ota1_pm_dm, ota1_pm_cm | 55 deg | 78.2, 88.7 deg | every corner | loop1 |
+| trim_step | 0.125 % | 0.076 % (tt), 0.072 % (ss, ss_cold, ff) | tt 10 samples, ss_cold 7, others 2 | trim |
+| ota2_pm_dm, ota2_pm_cm | 55 deg | 64.4, 87.4 deg | every corner | loop2 |
+| gain | 1 % | 1.49 % at ss, missed; 0.88 % elsewhere | every corner, 10 samples | gain |
+| threshold | 70 mV | 22.5 mV | every corner, 20 samples | comparator |
+| function | 1.5 LSB | 0.72 LSB (trim code 6, SNDR of the 64 samples 47.2 dB) | tt | function |
 | power | 6.2 mW | 1.89 mW | tt | function |
-| staircase | 1.5 LSB | 0.49 to 0.64 LSB, trim codes 4 to 7 | every corner | staircase |
+| staircase | 1.5 LSB | 0.53 LSB (trim codes 4 to 7) | every corner | staircase |
+| wake | 1000 ns | 710 ns | every corner | staircase |
 | dnl | 0.6 LSB | 0.00 LSB at both transitions (1/8 LSB resolution) | ss | dnl |
-| wake | 1000 ns | 660 ns (tt) | every corner | staircase |
+| clock rows (project) | gap 0.7 to 1.5 ns, lead 0.3 to 0.6 ns | gap 0.738 to 1.460 ns, lead 0.328 to 0.584 ns | every corner | clockgen |
 | logic_reset | 0 | 0 unknown outputs | Icarus | logic |
 | model_agreement, sndr, trim_model, logic_bench, flow rows | | not built yet | | |
 
-The block figures come from `signoff sim` runs of each bench, the whole-converter figures from the runs of the function, staircase and dnl benches. The back-end OTA open-loop gain against output level is plotted in `doc/img/backend_ota_gain.png`. The staircase runs at the four corners had a wake window of ten periods, in which the converter was still up to 3 LSB from its final code, so they printed no wake figure. With the window at twenty periods, a run at tt gave 660 ns.
+The figures come from the CI run described under Simulation time (`signoff run` on a clean clone), except trim_step, whose runs at ss, ss_cold and ff come from `signoff sim` runs after the operating-point fix, and stage1_residue, a row added after that run and measured by `signoff sim` of the settling bench at every corner. The back-end OTA open-loop gain against output level is plotted in `doc/img/backend_ota_gain.png`, and its stretch row (55 dB at +/-0.175 V per side) reads 48.7 dB at ss.
 
 ## Getting started
 
