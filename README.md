@@ -21,7 +21,7 @@ Every figure below is from the transistor schematic with estimated wire loads (n
 | settling | 2 mV | 0.28 mV | every corner | settling |
 | stage1_residue (project row) | 3.25 % | 1.80 % | every corner | settling |
 | ota1_pm_dm, ota1_pm_cm | 55 deg | 78.2, 88.7 deg | every corner | loop1 |
-| trim_step | 0.125 % | 0.076 % (tt), 0.072 % (ss, ss_cold, ff) | tt 10 samples, ss_cold 7, others 2 | trim |
+| trim_step | 0.125 % | 0.077 % | every corner, 2 samples (ss_cold 7) | trim |
 | ota2_pm_dm, ota2_pm_cm | 55 deg | 64.4, 87.4 deg | every corner | loop2 |
 | gain | 1 % | 1.49 % at ss, missed; 0.88 % elsewhere | every corner, 10 samples | gain |
 | threshold | 70 mV | 22.5 mV | every corner, 20 samples | comparator |
@@ -34,7 +34,7 @@ Every figure below is from the transistor schematic with estimated wire loads (n
 | logic_reset | 0 | 0 unknown outputs | Icarus | logic |
 | model_agreement, sndr, trim_model, logic_bench, flow rows | | not built yet | | |
 
-The figures come from the CI run described under Simulation time (`signoff run` on a clean clone), except trim_step, whose runs at ss, ss_cold and ff come from `signoff sim` runs after the operating-point fix, and stage1_residue, a row added after that run and measured by `signoff sim` of the settling bench at every corner. The back-end OTA open-loop gain against output level is plotted in `doc/img/backend_ota_gain.png`, and its stretch row (55 dB at +/-0.175 V per side) reads 48.7 dB at ss.
+The figures come from the CI run described under Simulation time (`signoff run` on a clean clone), except trim_step, which comes from `signoff sim` runs after the operating-point fix (10 samples at tt before it gave 0.076 %), and stage1_residue, a row added after that run and measured by `signoff sim` of the settling bench at every corner. The back-end OTA open-loop gain against output level is plotted in `doc/img/backend_ota_gain.png`, and its stretch row (55 dB at +/-0.175 V per side) reads 48.7 dB at ss.
 
 ## Getting started
 
