@@ -16,7 +16,13 @@ PERIOD = 50e-9
 FIRST_EDGE = 5e-9
 LSB = 1.0 / 256
 VREF = 0.5
-FLUSH = decode.LATENCY + 2
+FLUSH = decode.LATENCY
+
+# PD pulse that clears the logic before the first clock edge, in s
+CLEAR = (0.5e-9, 2.0e-9)
+TMAX = float(os.environ.get("BIRSTA_TMAX", "1e-9"))
+SETTLE = 6
+STAGES = range(1, 7)
 
 # force codes on F1 F0
 NO_FORCE, FORCE_MINUS, FORCE_ZERO, FORCE_PLUS = 0, 1, 2, 3
@@ -31,6 +37,7 @@ class Plan:
     def __init__(self):
         self.samples = []
         self.marks = {}
+        self.sine = None
 
     def add(self, label, vin, test=0, force=NO_FORCE, pd=0, count=1):
         start = len(self.samples)
@@ -43,6 +50,11 @@ class Plan:
 
     def flush(self, label, vin=0.0, test=0):
         self.add(label, vin, test=test, count=FLUSH)
+
+    def add_sine(self, label, amplitude, cycles, points):
+        """A continuous sine through the input network, coherent with the clock, phase zero at the section's first edge."""
+        self.sine = {"start": edge(len(self.samples)), "amplitude": amplitude, "frequency": cycles / (points * PERIOD)}
+        self.add(label, 0.0, count=points)
 
     @property
     def stop(self):
@@ -66,6 +78,7 @@ def stimulus(plan, vdd):
     """PWL sources: the input changes during the previous amplify phase, the control pins just after the sampling edge."""
     inputs = [(0.0, plan.samples[0]["vin"])]
     pins = {name: [(0.0, vdd * level)] for name, level in pin_levels(plan.samples[0]).items()}
+    pins["pd"] = [(0.0, 0.0), (CLEAR[0], 0.0), (CLEAR[0] + 0.2e-9, vdd), (CLEAR[1], vdd), (CLEAR[1] + 0.2e-9, 0.0)]
     for index, sample in enumerate(plan.samples[1:], start=1):
         if sample["vin"] != plan.samples[index - 1]["vin"]:
             change = edge(index) - 0.4 * PERIOD
@@ -77,7 +90,7 @@ def stimulus(plan, vdd):
     return inputs, pins
 
 
-def deck(plan, environment, trim_code):
+def deck(plan, environment, trim_code, vbp=None):
     vdd = float(environment["SIGNOFF_VDD"])
     inputs, pins = stimulus(plan, vdd)
     positive = [(t, 0.6 + v / 2) for t, v in inputs]
@@ -100,8 +113,16 @@ def deck(plan, environment, trim_code):
         f"vib sib 0 {vdd}", "iib sib ibias 20u",
         "",
         "* input through 100 ohm per side",
-        f"vinp sinp 0 pwl({pwl(positive)})", "voffp oinp sinp 0", "rinp oinp vinp 100",
-        f"vinn sinn 0 pwl({pwl(negative)})", "voffn oinn sinn 0", "rinn oinn vinn 100",
+        f"vinp sinp 0 pwl({pwl(positive)})", "voffp oinp winp 0", "rinp oinp vinp 100",
+        f"vinn sinn 0 pwl({pwl(negative)})", "voffn oinn winn 0", "rinn oinn vinn 100",
+    ]
+    if plan.sine:
+        wave = plan.sine
+        lines += [f"vwavep winp sinp sin(0 {wave['amplitude'] / 2:.6g} {wave['frequency']:.8g} {wave['start']:.5e})",
+                  f"vwaven winn sinn sin(0 {-wave['amplitude'] / 2:.6g} {wave['frequency']:.8g} {wave['start']:.5e})"]
+    else:
+        lines += ["vwavep winp sinp 0", "vwaven winn sinn 0"]
+    lines += [
         "",
         "* clock and control pins",
         f"vclk sclk 0 pulse(0 {vdd} {FIRST_EDGE} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})", "rclk sclk clk 50",
@@ -110,8 +131,11 @@ def deck(plan, environment, trim_code):
         lines += [f"v{name} s{name} 0 pwl({pwl(points)})", f"r{name} s{name} {name} 100"]
     for bit, level in enumerate(bits):
         lines += [f"vtrim{bit} strim{bit} 0 {vdd * level}", f"rtrim{bit} strim{bit} trim{bit} 100"]
-    nodes = " ".join(f"v(xdut.xs{stage}.xota.cmc)={vdd - 0.47:.3f}" for stage in range(1, 7))
-    lines += [f".ic {nodes}", f".tran 1n {plan.stop:.5e}", ".end"]
+    if vbp is None:
+        lines += [".end"]
+    else:
+        nodes = [f"v(xdut.xs{stage}.xota.cmc)={vbp:.4f} v(xdut.r{stage}p)=0.6 v(xdut.r{stage}n)=0.6" for stage in STAGES]
+        lines += [".ic " + " ".join(nodes), f".tran 1n {plan.stop:.5e} 0 {TMAX:.3e}", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -120,9 +144,21 @@ class Run:
         self.plan, self.environment, self.folder = plan, environment, Path(folder)
         self.vdd = float(environment["SIGNOFF_VDD"])
         self.trim_code = 2
-        (self.folder / "converter.sp").write_text(deck(plan, environment, self.trim_code))
         self.spice = ngshared.Session(self.folder / "ngspice.log")
         self.spice.start_up(Path(environment["SPICE_USERINIT_DIR"]) / ".spiceinit")
+
+        # The CMFB control nodes have no DC path, so the operating point of the transient can't find them. A first
+        # operating point with every OTA running gives VBP, which is their steady state, because each OTA's
+        # sources run at the current density of the bias reference.
+        (self.folder / "operating.sp").write_text(deck(plan, environment, self.trim_code))
+        self.spice.command(f"source {self.folder / 'operating.sp'}")
+        self.spice.command("op")
+        vbp = self.spice.vector("xdut.vbp")[0]
+        if not 0.2 < vbp < self.vdd - 0.2:
+            raise ngshared.SimulationError(f"VBP is {vbp:.3f} V at the operating point")
+        self.spice.command("remcirc")
+
+        (self.folder / "converter.sp").write_text(deck(plan, environment, self.trim_code, vbp))
         self.spice.command(f"source {self.folder / 'converter.sp'}")
         saved = " ".join(DIGITAL + [f"{source}#branch" for source in SUPPLIES])
         self.spice.command(f"save {saved}")
@@ -186,13 +222,12 @@ def code_changes(codes, samples):
 
 
 def power_up(plan, wake_input=None):
-    """Clear the logic, let every CMFB settle from the operating point, and optionally cycle PD for the wake row.
+    """Let every CMFB settle from its start value, and optionally cycle PD for the wake row.
 
-    The CMFB control nodes have no DC path, so the operating point leaves them about 15 mV from their steady
-    state, which with the CMFB gain puts the outputs near a rail. Sixteen periods of refresh bring them in.
+    The clock generator holds the phases for the first period after the clearing pulse, and the CMFB start
+    value is within about 30 mV of its steady state, which the refresh takes below 1 mV in the other five.
     """
-    plan.add("clear", 0.0, pd=1, count=2)
-    plan.add("settle", 0.0, count=16)
+    plan.add("settle", 0.0, count=SETTLE)
     if wake_input is not None:
         plan.add("off", wake_input, pd=1, count=3)
         plan.add("wake", wake_input, count=20)
@@ -260,11 +295,8 @@ def function_bench(environment, folder):
     plan = Plan()
     power_up(plan)
     trim_sections(plan)
-    amplitude = 0.5 * 10 ** (-1 / 20)
     cycles, points = 7, 64
-    wave = [amplitude * np.sin(2 * np.pi * cycles * index / points) for index in range(points)]
-    for value in wave:
-        plan.add("sine", float(value))
+    plan.add_sine("sine", VREF * 10 ** (-1 / 20), cycles, points)
     plan.flush("sine_flush")
     run = Run(plan, environment, folder)
     picked, measured = trim_in_run(run)

@@ -7,8 +7,9 @@ stage-1 settling, full-scale residue step into stage 2
 * has no dc path there. The outputs still need several periods of refresh, so nothing is measured before period 10.
 .ic v(xs1.xota.cmc)={vdd - 0.47} v(xs2.xota.cmc)={vdd - 0.47}
 
-* power-down low, force and trim pins low, trim at code 2
-vpd spd 0 0
+* power-down over the operating point, which gives the clock generator's wake hold a defined start
+* force and trim pins low, trim at code 2
+vpd spd 0 pwl(0 {vdd} 2n {vdd} 2.2n 0)
 rpd spd pd 100
 vtest stest 0 0
 rtest stest test 100
@@ -49,8 +50,8 @@ rinn sinn vinn 100
 .tran 1n 1050n
 .control
 run
-meas tran amp1 when v(p2)=0.57 rise=11
-meas tran amp2 when v(p2)=0.57 rise=12
+meas tran amp1 when v(p2)=0.57 rise=10
+meas tran amp2 when v(p2)=0.57 rise=11
 let out = v(r1p) - v(r1n)
 let at1 = amp1 + 22n
 let end1 = amp1 + 240n
@@ -63,10 +64,14 @@ meas tran final2 find out at=$&end2
 let e1 = abs(early1 - final1) * 1000
 let e2 = abs(early2 - final2) * 1000
 let error = (e1 + e2 + abs(e1 - e2)) / 2
-* residue error against the ideal 2 x 0.49 - 0.5 = 0.48 V, before trim
-let r1 = abs(0.48 - abs(final1)) / 0.48 * 100
-let r2 = abs(0.48 - abs(final2)) / 0.48 * 100
-let residue_error = (r1 + r2 + abs(r1 - r2)) / 2
+* residue shortfall against the ideal 2 x 0.49 - 0.5 = 0.48 V before trim, signed, the larger of both signs
+* a positive figure is the step the trim must add
+let r1 = (0.48 - abs(final1)) / 0.48 * 100
+let r2 = (0.48 - abs(final2)) / 0.48 * 100
+let residue_error = r1
+if abs(r2) > abs(r1)
+  let residue_error = r2
+end
 echo "error_mv = $&error"
 echo "residue_high_v = $&final1"
 echo "residue_low_v = $&final2"

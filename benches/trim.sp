@@ -3,31 +3,31 @@ stage-1 reference step over the sixteen trim codes
 .include levels/backend_stage.sp
 .include benches/stage1_common.inc
 
-* cmfb control nodes start at vdd - 0.47 V, within 55 mV of their steady state at every corner, because the op
-* has no dc path there. The outputs still need several periods of refresh, so nothing is measured before period 10.
-.ic v(xs1.xota.cmc)={vdd - 0.47} v(xs2.xota.cmc)={vdd - 0.47}
+.param warm=6
+
+* the operating point runs with every OTA on and the CMFB capacitors charged as in steady state, and a PD
+* pulse before the first clock edge gives the clock generator's wake hold a defined start
+.ic v(xs1.xota.cmc)={vdd - 0.47} v(xs2.xota.cmc)={vdd - 0.47} v(r1p)=0.6 v(r1n)=0.6 v(r2p)=0.6 v(r2n)=0.6
+vpd spd 0 pwl(0 0 0.5n 0 0.7n {vdd} 2n {vdd} 2.2n 0)
+rpd spd pd 100
 
 * test mode, D1 forced to 0 on even samples and to +1 on odd ones
 vtest stest 0 {vdd}
 rtest stest test 100
 vf1 sf1 0 {vdd}
 rf1 sf1 f1 100
-vf0 sf0 0 pulse(0 {vdd} 557n 100p 100p 49.8n 100n)
+vf0 sf0 0 pulse(0 {vdd} {57n + 50n * warm} 100p 100p 49.8n 100n)
 rf0 sf0 f0 100
 
-* trim code counts up every two samples from sample 10, after the CMFB has settled
-vt0 st0 0 pulse(0 {vdd} 607n 100p 100p 99.8n 200n)
+* trim code counts up every two samples after the warm-up
+vt0 st0 0 pulse(0 {vdd} {107n + 50n * warm} 100p 100p 99.8n 200n)
 rt0 st0 trim0 100
-vt1 st1 0 pulse(0 {vdd} 707n 100p 100p 199.8n 400n)
+vt1 st1 0 pulse(0 {vdd} {207n + 50n * warm} 100p 100p 199.8n 400n)
 rt1 st1 trim1 100
-vt2 st2 0 pulse(0 {vdd} 907n 100p 100p 399.8n 800n)
+vt2 st2 0 pulse(0 {vdd} {407n + 50n * warm} 100p 100p 399.8n 800n)
 rt2 st2 trim2 100
-vt3 st3 0 pulse(0 {vdd} 1307n 100p 100p 799.8n 1600n)
+vt3 st3 0 pulse(0 {vdd} {807n + 50n * warm} 100p 100p 799.8n 1600n)
 rt3 st3 trim3 100
-
-* power-down over the operating point, released before the third clock edge
-vpd spd 0 pwl(0 {vdd} 90n {vdd} 90.2n 0)
-rpd spd pd 100
 
 vclk sclk 0 pulse(0 {vdd} 5n 100p 100p 24.9n 50n)
 rclk sclk clk 50
@@ -39,14 +39,17 @@ rinp sinp vinp 100
 rinn sinn vinn 100
 
 .save v(r1p) v(r1n)
-.tran 1n 2105n
 .control
-run
+* the same count as the warm parameter above
+let warm = 6
+let start = 5n + 50n * warm
+let stop = start + 50n * 32 + 1n
+tran 1n $&stop 0 1n
 let out = v(r1p) - v(r1n)
 let steps = vector(16)
 let code = 0
 while code < 16
-  let first = 5n + 50n * (10 + 2 * code + 1) - 1n
+  let first = start + 50n * (2 * code + 1) - 1n
   let second = first + 50n
   meas tran zero find out at=$&first
   meas tran plus find out at=$&second

@@ -11,7 +11,9 @@ xpdn pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xrn IBIAS VBN VSS rppd w=0.5u l=22u b=0
 xn0c VBN IBIAS nref VSS sg13_lv_nmos w=7.5u l=1u ng=2
 xn0 nref VBN VSS VSS sg13_lv_nmos w=25u l=4u ng=5
-xrnc IBIAS VBNC VSS rppd w=0.5u l=4u b=0
+* VBNC is fed through a switch, so that its power-down clamp cannot take IBIAS away from the diode
+xrnc IBIAS vbnc_feed VSS rppd w=0.5u l=4u b=0
+xsnc vbnc_feed pdb VBNC VSS sg13_lv_nmos w=2u l=0.3u
 
 * pmos reference, 20 uA, cascoded like the OTA sources
 * units of 20 um (4 fingers) at l=0.5u, 1 uA/um, copied by every OTA tail and source

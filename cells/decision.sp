@@ -1,16 +1,9 @@
-.subckt decision CH CL PA TEST F1 F0 UP UPB MID MIDB DN DNB DH DL VDD VSS
+.subckt decision CH CL PA UP UPB MID MIDB DN DNB DH DL VDD VSS
 
 * thermometer pair from the comparators
 * a lone CH reads as 0, like the mid code
-xhigh high_raw CH CL VDD VSS sg13g2_and2_1
-xlow low_raw CH CL VDD VSS sg13g2_or2_1
-
-* force multiplexer
-xforceany fany F1 F0 VDD VSS sg13g2_or2_1
-xforce forced TEST fany VDD VSS sg13g2_and2_1
-xforcehigh fh F1 F0 VDD VSS sg13g2_and2_1
-xmuxh high high_raw fh forced VDD VSS sg13g2_mux2_1
-xmuxl low low_raw F1 forced VDD VSS sg13g2_mux2_1
+xhigh high CH CL VDD VSS sg13g2_and2_1
+xlow low CH CL VDD VSS sg13g2_or2_1
 xouth DH high VDD VSS sg13g2_buf_2
 xoutl DL low VDD VSS sg13g2_buf_2
 

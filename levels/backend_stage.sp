@@ -3,7 +3,7 @@ xmdac VINP VINN XP XN OUTP OUTN VREFP VREFN VCM VCMI PS PSB PSE PA PAB UP UPB MI
 xota XN XP OUTP OUTN VCM PS PSB PA PAB VBP VBPC VBNC VBN PD VDD VSS backend_ota
 xch VINP VINN TH TL CK CH CHB VDD VSS comparator
 xcl VINP VINN TL TH CK CL CLB VDD VSS comparator
-xdec CH CL PA VSS VSS VSS UP UPB MID MIDB DN DNB DH DL VDD VSS decision
+xdec CH CL PA UP UPB MID MIDB DN DNB DH DL VDD VSS decision
 
 * wire loads
 xwxp XP VSS cparasitic c=3f

@@ -4,7 +4,8 @@ xtrim XP XN VREFP VREFN VCM VCMI UP UPB MID MIDB DN DNB P1 P1B P1E TRIM0 TRIM1 T
 xota XN XP OUTP OUTN VCM P1 P1B P2 P2B VBP VBPC VBNC VBN PD VDD VSS stage1_ota
 xch VINP VINN TH TL CK1 CH CHB VDD VSS comparator
 xcl VINP VINN TL TH CK1 CL CLB VDD VSS comparator
-xdec CH CL P2 TEST F1 F0 UP UPB MID MIDB DN DNB DH DL VDD VSS decision
+xforce CH CL TEST F1 F0 FH FL VDD VSS stage1_force
+xdec FH FL P2 UP UPB MID MIDB DN DNB DH DL VDD VSS decision
 
 * wire loads
 xwxp XP VSS cparasitic c=4f
