@@ -1,10 +1,13 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIG = signoff/birsta.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all deps test reset logic signoff function staircase dnl blocks plots clean
+LAYOUT_CELLS = comparator
+
+.PHONY: all deps test reset logic layout signoff function staircase dnl blocks plots clean
 
 all: test signoff
 
@@ -36,7 +39,12 @@ dnl: deps
 blocks: deps
 	$(SIGNOFF) sim $(CONFIG) settling loop1 trim loop2 gain comparator --corner tt
 
-signoff: deps
+# the scripts rerun every time, because a patched copy can leave its GDS newer than its sources
+layout:
+	mkdir -p build/gds
+	for cell in $(LAYOUT_CELLS); do $(KLAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; done
+
+signoff: deps layout
 	$(SIGNOFF) lock
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 

@@ -1,0 +1,41 @@
+import sys
+
+from drawing import Drawing, StdRow, Tap, dummy, mirrored, mos, parts, read_devices
+
+devices = read_devices("cells/comparator.sp")
+drawing = Drawing("comparator")
+pair = devices["xinp"]
+
+# input and reference pairs, cross-coupled over two rows with one centroid
+inp, inn, refn, refp = (parts(devices[name], 2) for name in ("xinp", "xinn", "xrefn", "xrefp"))
+# the track order alternates between the rows to even out the riser lengths
+orders = (["left", "right", "", "INP", "INN", "", "REFN", "REFP", "", "tail", "VSS"],
+          ["right", "left", "", "INN", "INP", "", "REFP", "REFN", "", "tail", "VSS"])
+for units, order in zip(((refn[0], inp[0], inn[0], refp[0]), (refp[1], inn[1], inp[1], refn[1])), orders):
+    drawing.band([Tap("ptap1", "VSS"), dummy(pair, "VSS"), units[0], units[1], mirrored(units[2]), mirrored(units[3]),
+                  dummy(pair, "VSS"), Tap("ptap1", "VSS")], order=order)
+
+# clocked tail and latch nmos
+tail = parts(devices["xtail"], 2)
+drawing.band([Tap("ptap1", "VSS"), mos(devices["xnl"]), tail[0], mirrored(tail[1]), mirrored(mos(devices["xnr"])), Tap("ptap1", "VSS")],
+             order=["outl", "outr", "", "right", "left", "", "tail", "CK", "VSS"])
+
+# latch pmos and resets
+drawing.band([Tap("ntap1", "VDD")]
+             + [mos(devices[name]) for name in ("xrdl", "xrsl", "xpl")]
+             + [mirrored(mos(devices[name])) for name in ("xpr", "xrsr", "xrdr")]
+             + [Tap("ntap1", "VDD")],
+             well=True, order=["left", "right", "", "outr", "outl", "", "VDD", "CK"])
+
+# output latch
+drawing.band([StdRow([
+    ("sg13g2_buf_1", {"X": "setb", "A": "outl"}, False),
+    ("sg13g2_nand2_1", {"Y": "Q", "A": "setb", "B": "QB"}, False),
+    ("sg13g2_nand2_2", {"Y": "QB", "A": "resetb", "B": "Q"}, True),
+    ("sg13g2_buf_1", {"X": "resetb", "A": "outr"}, True),
+])], order=["outl", "outr", "", "setb", "resetb", "", "Q", "QB", "VSS", "VDD"])
+
+drawing.build(["INP", "INN", "REFP", "REFN", "CK", "Q", "QB", "VDD", "VSS"],
+              trunks={"left": ["left", "outl", "INP", "REFN"], "right": ["right", "outr", "INN", "REFP"],
+                      "centre": ["VSS", "tail", "CK", "VDD"]})
+drawing.write(sys.argv[1])
