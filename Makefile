@@ -5,9 +5,9 @@ JOBS ?= $(shell nproc)
 CONFIG = signoff/birsta.toml
 export TMPDIR ?= /tmp
 
-LAYOUT_CELLS = comparator
+LAYOUT_CELLS = comparator stage1_ota
 
-.PHONY: all deps test reset logic layout signoff function staircase dnl blocks plots clean
+.PHONY: all deps test reset logic layout layout-images signoff function staircase dnl blocks plots clean
 
 all: test signoff
 
@@ -43,6 +43,9 @@ blocks: deps
 layout:
 	mkdir -p build/gds
 	for cell in $(LAYOUT_CELLS); do $(KLAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; done
+
+layout-images: layout
+	for cell in $(LAYOUT_CELLS); do $(KLAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds doc/img/$${cell}_layout.png || exit 1; done
 
 signoff: deps layout
 	$(SIGNOFF) lock

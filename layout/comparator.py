@@ -38,4 +38,4 @@ drawing.band([StdRow([
 drawing.build(["INP", "INN", "REFP", "REFN", "CK", "Q", "QB", "VDD", "VSS"],
               trunks={"left": ["left", "outl", "INP", "REFN"], "right": ["right", "outr", "INN", "REFP"],
                       "centre": ["VSS", "tail", "CK", "VDD"]})
-drawing.write(sys.argv[1])
+drawing.write(*sys.argv[1:3])

@@ -11,7 +11,6 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 STDCELL_GDS = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 
-ACTIV = (1, 0)
 POLY = (5, 0)
 CONT = (6, 0)
 NWELL = (31, 0)
@@ -67,7 +66,6 @@ class Drawing:
         self.cache = {}
         self.stdcells = None
         self.bands = []
-        self.labels = []
 
     def box(self, layer, x0, y0, x1, y1):
         index = self.layout.layer(*layer)
@@ -125,8 +123,9 @@ class Drawing:
             for unit in units:
                 points += unit.draw(self, x, y)
                 x += unit.width + SLOT_GAP
+            # the well reaches 1.3 um past the taps, so the nBuLay that the deck generates covers theirs
             if well:
-                self.box(NWELL, -width / 2, y - 0.31, width / 2, y + max(unit.active for unit in units) + 0.31)
+                self.box(NWELL, -width / 2 - 1.3, y - 1.61, width / 2 + 1.3, y + max(unit.active for unit in units) + 1.61)
             level = y + max(unit.above for unit in units) + 0.6
             present = [net for net, _, _, _ in points]
             nets = [net for net in order if net in present or not net]
@@ -178,9 +177,21 @@ class Drawing:
         if missing:
             raise SystemExit("ports without wiring: " + " ".join(missing))
 
-    def write(self, path):
+    def write(self, path, image=None):
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
         self.layout.write(path)
+        if image:
+            import klayout.lay as lay
+
+            view = lay.LayoutView()
+            view.set_config("background-color", "#ffffff")
+            view.set_config("grid-visible", "false")
+            view.load_layout(path)
+            view.max_hier()
+            view.zoom_fit()
+            box = self.top.dbbox()
+            height = 900
+            view.save_image(image, max(200, int(height * box.width() / box.height())), height)
 
 
 class Mos:
@@ -192,7 +203,6 @@ class Mos:
         self.active = self.finger
         self.below = 0.9
         self.above = self.finger + 0.5
-        self.length = l
         self.span = ng * (l + 0.38) + 0.3
         self.mirror = False
         self.width = max(self.span + 0.8, RISER_FIRST * 2 + RISER_PITCH * 2 + WIRE)
@@ -358,3 +368,33 @@ def dummy(device, net):
 def mirrored(unit):
     unit.mirror = True
     return unit
+
+
+def quad(first, second, rows):
+    """rows of a matched pair, mirror-symmetric in each row and with one centroid over all rows"""
+    first_units = parts(first, 2 * rows)
+    second_units = parts(second, 2 * rows)
+    bands = []
+    for row in range(rows):
+        left, right = (first_units, second_units) if row % 2 == 0 else (second_units, first_units)
+        bands.append([left[2 * row], right[2 * row], mirrored(left[2 * row + 1]), mirrored(right[2 * row + 1])])
+    return bands
+
+
+class Spacer:
+    def __init__(self, width):
+        self.width = width
+        self.active = 0.0
+        self.below = 0.0
+        self.above = 0.0
+
+    def draw(self, drawing, x0, y0):
+        return []
+
+
+def with_taps(units, kind, net):
+    """a tap at each end and between every two units, for the 20 um latch-up rule"""
+    tapped = [Tap(kind, net)]
+    for unit in units:
+        tapped += [unit, Tap(kind, net)]
+    return tapped
