@@ -25,7 +25,7 @@ xlck2 ck2 0 cap_cmim w=11.5u l=11.5u
 * a 10 Gohm shunt on every node lets the operating point converge at ss_cold
 .option rshunt=1e10
 .tran 5p 260n
-.save v(vdd) v(pd) v(p1) v(p2) v(p1e) v(p2e) v(ck1) v(ck2)
+.save v(vdd) v(p1) v(p2) v(p1e) v(p2e) v(ck1) v(ck2)
 
 .control
 run
@@ -42,9 +42,6 @@ meas tran ckd2 trig v(p2) val=$&half fall=1 td=100n targ v(ck2) val=$&half rise=
 * early phases must not overlap the opposite main phase
 meas tran gap2e1 trig v(p2) val=$&half fall=1 td=100n targ v(p1e) val=$&half rise=1 td=100n
 meas tran gap1e2 trig v(p1) val=$&half fall=1 td=100n targ v(p2e) val=$&half rise=1 td=100n
-
-* phases start two rising edges after power-down is released
-meas tran wake_hold trig v(pd) val=$&half fall=1 targ v(p1) val=$&half rise=1
 
 * everything held low under power-down
 meas tran pd1 max v(p1) from=220n to=260n
@@ -70,8 +67,6 @@ echo "early_min_ns = $&early_min"
 echo "early_max_ns = $&early_max"
 echo "ck_delay_ns = $&ck_delay"
 echo "pd_level_v = $&pd_level"
-let wake_hold_ns = 1e9 * wake_hold
-echo "wake_hold_ns = $&wake_hold_ns"
 .endc
 
 .end

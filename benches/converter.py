@@ -18,11 +18,12 @@ LSB = 1.0 / 256
 VREF = 0.5
 FLUSH = decode.LATENCY
 
-# PD pulse that clears the logic before the first clock edge, in s
-CLEAR = (0.5e-9, 2.0e-9)
+# PD falls this soon after the start, which clears the logic and leaves the bias nodes no time to move
+CLEAR = 0.05e-9
 TMAX = float(os.environ.get("BIRSTA_TMAX", "1e-9"))
 SETTLE = 6
 STAGES = range(1, 7)
+BIAS_NODES = ("vbp", "vbpc", "vbnc", "vbn")
 
 # force codes on F1 F0
 NO_FORCE, FORCE_MINUS, FORCE_ZERO, FORCE_PLUS = 0, 1, 2, 3
@@ -78,7 +79,7 @@ def stimulus(plan, vdd):
     """PWL sources: the input changes during the previous amplify phase, the control pins just after the sampling edge."""
     inputs = [(0.0, plan.samples[0]["vin"])]
     pins = {name: [(0.0, vdd * level)] for name, level in pin_levels(plan.samples[0]).items()}
-    pins["pd"] = [(0.0, 0.0), (CLEAR[0], 0.0), (CLEAR[0] + 0.2e-9, vdd), (CLEAR[1], vdd), (CLEAR[1] + 0.2e-9, 0.0)]
+    pins["pd"] = [(0.0, vdd), (CLEAR, vdd), (CLEAR + 0.1e-9, 0.0)]
     for index, sample in enumerate(plan.samples[1:], start=1):
         if sample["vin"] != plan.samples[index - 1]["vin"]:
             change = edge(index) - 0.4 * PERIOD
@@ -90,7 +91,7 @@ def stimulus(plan, vdd):
     return inputs, pins
 
 
-def deck(plan, environment, trim_code, vbp=None):
+def deck(plan, environment, trim_code, start=None):
     vdd = float(environment["SIGNOFF_VDD"])
     inputs, pins = stimulus(plan, vdd)
     positive = [(t, 0.6 + v / 2) for t, v in inputs]
@@ -131,12 +132,26 @@ def deck(plan, environment, trim_code, vbp=None):
         lines += [f"v{name} s{name} 0 pwl({pwl(points)})", f"r{name} s{name} {name} 100"]
     for bit, level in enumerate(bits):
         lines += [f"vtrim{bit} strim{bit} 0 {vdd * level}", f"rtrim{bit} strim{bit} trim{bit} 100"]
-    if vbp is None:
+    if start is None:
+        lines = [line.replace(f"pwl({pwl(pins['pd'])})", "0") if line.startswith("vpd ") else line for line in lines]
         lines += [".end"]
     else:
-        nodes = [f"v(xdut.xs{stage}.xota.cmc)={vbp:.4f} v(xdut.r{stage}p)=0.6 v(xdut.r{stage}n)=0.6" for stage in STAGES]
+        nodes = [f"v({node})={value:.5f}" for node, value in start.items()]
         lines += [".ic " + " ".join(nodes), f".tran 1n {plan.stop:.5e} 0 {TMAX:.3e}", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def steady_start(bias):
+    """Bias nodes at their running levels, CMFB control nodes at VBP and outputs at VCM.
+
+    Each OTA's sources run at the current density of the bias reference, so VBP is the control node's steady
+    state within about 30 mV, which the refresh takes to a few millivolts in six periods.
+    """
+    start = dict(bias)
+    for stage in STAGES:
+        start[f"xdut.xs{stage}.xota.cmc"] = bias["xdut.vbp"]
+        start[f"xdut.r{stage}p"] = start[f"xdut.r{stage}n"] = 0.6
+    return start
 
 
 class Run:
@@ -148,17 +163,18 @@ class Run:
         self.spice.start_up(Path(environment["SPICE_USERINIT_DIR"]) / ".spiceinit")
 
         # The CMFB control nodes have no DC path, so the operating point of the transient can't find them. A first
-        # operating point with every OTA running gives VBP, which is their steady state, because each OTA's
-        # sources run at the current density of the bias reference.
+        # operating point with PD low gives the bias levels, and the transient starts from them with PD high for
+        # its first 0.1 ns, which clears the logic.
         (self.folder / "operating.sp").write_text(deck(plan, environment, self.trim_code))
         self.spice.command(f"source {self.folder / 'operating.sp'}")
         self.spice.command("op")
-        vbp = self.spice.vector("xdut.vbp")[0]
-        if not 0.2 < vbp < self.vdd - 0.2:
-            raise ngshared.SimulationError(f"VBP is {vbp:.3f} V at the operating point")
+        start = steady_start({f"xdut.{node}": self.spice.vector(f"xdut.{node}")[0] for node in BIAS_NODES})
+        for name, value in start.items():
+            if not 0.05 < value < self.vdd - 0.05:
+                raise ngshared.SimulationError(f"{name} is {value:.3f} V at the held operating point")
         self.spice.command("remcirc")
 
-        (self.folder / "converter.sp").write_text(deck(plan, environment, self.trim_code, vbp))
+        (self.folder / "converter.sp").write_text(deck(plan, environment, self.trim_code, start))
         self.spice.command(f"source {self.folder / 'converter.sp'}")
         saved = " ".join(DIGITAL + [f"{source}#branch" for source in SUPPLIES])
         self.spice.command(f"save {saved}")
@@ -224,8 +240,8 @@ def code_changes(codes, samples):
 def power_up(plan, wake_input=None):
     """Let every CMFB settle from its start value, and optionally cycle PD for the wake row.
 
-    The clock generator holds the phases for the first period after the clearing pulse, and the CMFB start
-    value is within about 30 mV of its steady state, which the refresh takes below 1 mV in the other five.
+    The transient starts from the steady state of every CMFB, and the settling samples give the reference
+    ladder, the references and the switch charges their periodic state.
     """
     plan.add("settle", 0.0, count=SETTLE)
     if wake_input is not None:

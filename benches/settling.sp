@@ -7,9 +7,8 @@ stage-1 settling, full-scale residue step into stage 2
 * has no dc path there. The outputs still need several periods of refresh, so nothing is measured before period 10.
 .ic v(xs1.xota.cmc)={vdd - 0.47} v(xs2.xota.cmc)={vdd - 0.47}
 
-* power-down over the operating point, which gives the clock generator's wake hold a defined start
-* force and trim pins low, trim at code 2
-vpd spd 0 pwl(0 {vdd} 2n {vdd} 2.2n 0)
+* power-down low, force and trim pins low, trim at code 2
+vpd spd 0 0
 rpd spd pd 100
 vtest stest 0 0
 rtest stest test 100
@@ -50,8 +49,8 @@ rinn sinn vinn 100
 .tran 1n 1050n
 .control
 run
-meas tran amp1 when v(p2)=0.57 rise=10
-meas tran amp2 when v(p2)=0.57 rise=11
+meas tran amp1 when v(p2)=0.57 rise=11
+meas tran amp2 when v(p2)=0.57 rise=12
 let out = v(r1p) - v(r1n)
 let at1 = amp1 + 22n
 let end1 = amp1 + 240n

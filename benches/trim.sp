@@ -5,10 +5,10 @@ stage-1 reference step over the sixteen trim codes
 
 .param warm=6
 
-* the operating point runs with every OTA on and the CMFB capacitors charged as in steady state, and a PD
-* pulse before the first clock edge gives the clock generator's wake hold a defined start
+* the operating point runs with every OTA on and the CMFB sense capacitors charged as in steady state
+* the control nodes have no DC path, so their start is vdd - 0.47 V, within 55 mV of VBP at every corner
 .ic v(xs1.xota.cmc)={vdd - 0.47} v(xs2.xota.cmc)={vdd - 0.47} v(r1p)=0.6 v(r1n)=0.6 v(r2p)=0.6 v(r2n)=0.6
-vpd spd 0 pwl(0 0 0.5n 0 0.7n {vdd} 2n {vdd} 2.2n 0)
+vpd spd 0 0
 rpd spd pd 100
 
 * test mode, D1 forced to 0 on even samples and to +1 on odd ones

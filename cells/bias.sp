@@ -26,8 +26,10 @@ xp1 pref VBP VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4
 * power-down clamps
 * VBN stays biased, because IBIAS alone needs about 0.7 us to recharge the 40 pF of sink gates.
 * The clamped cascode gates cut every sink off instead, and IBIAS keeps flowing through the diode.
-xcbnc VBNC PD VSS VSS sg13_lv_nmos w=1u l=0.13u
-xcbp VBP pdb VDD VDD sg13_lv_pmos w=2u l=0.13u
-xcbpc VBPC pdb VDD VDD sg13_lv_pmos w=2u l=0.13u
+* weak clamps, about 40 uA each, which take the biases off in under 100 ns, while a PD glitch of a
+* fraction of a nanosecond moves them by a few millivolts only
+xcbnc VBNC PD VSS VSS sg13_lv_nmos w=0.5u l=1u
+xcbp VBP pdb VDD VDD sg13_lv_pmos w=0.5u l=1u
+xcbpc VBPC pdb VDD VDD sg13_lv_pmos w=0.5u l=1u
 
 .ends bias

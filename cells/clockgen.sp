@@ -11,19 +11,11 @@ xleadn clk_inv_delayed clk_inv VDD VSS sg13g2_dlygate4sd3_1
 xhold1 hold1 clk_inv clk_inv_delayed VDD VSS sg13g2_and2_1
 xhold2 hold2 clk_buf clk_buf_delayed VDD VSS sg13g2_and2_1
 
-* wake hold
-* the phases stay low for two rising edges after PD falls, so that no CMFB refresh runs while the
-* bias is still recovering from its clamps; a refresh then writes the wrong level onto every sense capacitor
-xpdinv pd_n PD VDD VSS sg13g2_inv_1
-xwake1 awake1 clk_buf VDD pd_n VDD VSS sg13g2_dfrbpq_1
-xwake2 awake2 clk_buf awake1 pd_n VDD VSS sg13g2_dfrbpq_1
-xasleep asleep awake2 VDD VSS sg13g2_inv_1
-
 * non-overlap gates
-xg1e p1e_n clk_inv p2fb asleep VDD VSS sg13g2_nor3_2
-xg1 p1_n hold1 p2fb asleep VDD VSS sg13g2_nor3_2
-xg2e p2e_n clk_buf p1fb asleep VDD VSS sg13g2_nor3_2
-xg2 p2_n hold2 p1fb asleep VDD VSS sg13g2_nor3_2
+xg1e p1e_n clk_inv p2fb PD VDD VSS sg13g2_nor3_2
+xg1 p1_n hold1 p2fb PD VDD VSS sg13g2_nor3_2
+xg2e p2e_n clk_buf p1fb PD VDD VSS sg13g2_nor3_2
+xg2 p2_n hold2 p1fb PD VDD VSS sg13g2_nor3_2
 
 * gap delay, sensed at the driven phases
 * 0.74 ns at ff and 1.46 ns at ss, so the corner spread uses most of the 0.7 to 1.5 ns window
@@ -52,9 +44,9 @@ xdrv2e P2E p2e_i VDD VSS sg13g2_buf_2
 xdrv2eb P2EB p2e_i VDD VSS sg13g2_inv_4
 
 * comparator clocks, rising as the sampling phase falls
-xck1 ck1_n p1_i asleep VDD VSS sg13g2_nor2_2
+xck1 ck1_n p1_i PD VDD VSS sg13g2_nor2_2
 xdrvck1 CK1 ck1_n VDD VSS sg13g2_buf_8
-xck2 ck2_n p2_i asleep VDD VSS sg13g2_nor2_2
+xck2 ck2_n p2_i PD VDD VSS sg13g2_nor2_2
 xdrvck2 CK2 ck2_n VDD VSS sg13g2_buf_8
 
 .ends clockgen
