@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 LAYOUT_CELLS = comparator stage1_ota
 
-.PHONY: all deps test reset logic layout layout-images signoff function staircase dnl blocks plots clean
+.PHONY: all deps test reset logic layout extracted layout-images signoff function staircase dnl blocks plots clean
 
 all: test signoff
 
@@ -44,10 +44,18 @@ layout:
 	mkdir -p build/gds
 	for cell in $(LAYOUT_CELLS); do $(KLAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; done
 
+# Magic's extraction, from each cell's own configuration, with every multi-finger device merged back into one;
+# signoff/birsta.toml simulates these
+extracted: layout
+	for cell in $(LAYOUT_CELLS); do \
+	  $(SIGNOFF) extract signoff/$$cell.toml $$cell && \
+	  $(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
+
 layout-images: layout
 	for cell in $(LAYOUT_CELLS); do $(KLAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds doc/img/$${cell}_layout.png || exit 1; done
 
-signoff: deps layout
+signoff: deps extracted
 	$(SIGNOFF) lock
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 

@@ -46,7 +46,7 @@ rinp sinp vinp 100
 rinn sinn vinn 100
 
 .save v(r1p) v(r1n) v(p2)
-.tran 1n 1050n
+.tran 1n 1050n 0 1n
 .control
 run
 meas tran amp1 when v(p2)=0.57 rise=11

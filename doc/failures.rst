@@ -45,6 +45,18 @@ Early phases rising first
 Comparator kickback
    Input pairs of 8/0.5 um moved the systematic threshold to +/-134.5 mV at tt. The pairs are back at 4/0.5 um, which leaves 1.5 mV.
 
+VBN still lost in power-down
+   The VBNC clamp pulled the IBIAS node to about 60 mV through the 2 kohm resistor that feeds VBNC, so IBIAS flowed into the clamp and not through the NMOS diode, and VBN fell to 0.06 V under PD after all. On wake the stage-1 output common mode sat near 0 V for eight periods. VBNC is now fed through a switch that opens under PD, and VBN holds 0.334 V at tt.
+
+Power-down clamps too strong for a short PD pulse
+   The VBP, VBPC and VBNC clamps sank or sourced about 1 mA each, so a 1.5 ns PD pulse at the start of a run moved VBPC by 0.34 V, and the 20 uA of the bias branch needed about two periods to bring it back. The outputs collapsed meanwhile, the CMFB refresh wrote the wrong level onto the sense capacitors, and the common mode took eight periods to return. The clamps are now about 40 uA each, which still takes the biases off within 100 ns.
+
+Force multiplexer shorted to its output
+   When the force multiplexer moved from the decision cell into a cell of its own, its internal net fh became the same net as the port FH, because SPICE ignores case, and stage 1 decided 0 for every input (residue 0.92 V in the settling bench). The internal nets are now forced_high and forced_any.
+
+CMFB start-up from a rail
+   With the control node started at 0 V, the output common mode of both OTAs took 22 periods at ss_cold to come within 20 mV of VCM, because each refresh moves only Cr / (Cc + Cr) = 0.29 of the sense capacitors' charge error. The cmfb_startup row (15 periods) is missed and listed in signoff/pending.
+
 Testbenches
 -----------
 
@@ -86,3 +98,13 @@ Operating point lost in two mismatch samples
 
 Comparator threshold bench too slow
    A 66-period input staircase took about 4 minutes a run. A bisection that halts the transient, reads Q, and sets the next input needs 17 periods.
+
+Power-up dominated the converter transient
+   The whole-converter benches solved the operating point under PD, released it and let the converter run 16 periods. Those periods cost as many Newton iterations as about 45 later ones, because the stage-1 output common mode fell to a few millivolts and came back over 15 periods, and the trim began with it still 12 mV off. The benches now take the bias levels from a first operating point with PD low, start the transient from them with the CMFB control nodes at VBP and the outputs at VCM, hold PD high for the first 0.1 ns to clear the logic, and let six periods pass before the trim. The common mode is then within 3 mV of its final value.
+
+Operating point singular with a very large node shunt
+   A node shunt of 1e13 ohm, tried because 1e9 ohm on each finger of the extracted stage-1 OTA moved its output common mode by about 40 mV, left floating nodes of the trim array and the comparators singular, and the converter's operating point failed. 1e11 ohm converges and leaves the leakage a hundred times smaller than 1e9 ohm.
+
+Common-mode probe inside the OTA
+   loop1 breaks the common-mode loop between the sense capacitors and the CMFB node and opens the capacitors' series resistors by their device names, which the extracted stage-1 OTA does not have. Probes at the OTA outputs driven in phase leave the CMFB loop closed inside the OTA and read a loop gain of about 0.1. The bench stays as it was and the margins of the extracted OTA are listed in signoff/pending.
+

@@ -1,0 +1,122 @@
+"""Merge the parallel fingers of an extracted netlist into one device each.
+
+Magic lists every finger of a multi-finger MOS as a device of its own, which multiplies the devices that a
+transient evaluates (350 in place of 29 in the stage-1 OTA). Fingers with the same gate, bulk, model and
+length between the same two nets are one device with the summed width, ng equal to their count, and the
+summed junction areas and perimeters. Wiring capacitances and every other line pass through unchanged.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SIZE = re.compile(r"^(?P<value>[-+0-9.eE]+)(?P<unit>[a-zA-Z]*)$")
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def number(text, where):
+    found = SIZE.match(text)
+    unit = found.group("unit").lower() if found else None
+    if not found or unit not in SCALE:
+        raise NetlistError(f"{where}: '{text}' is not a size")
+    return float(found.group("value")) * SCALE[unit]
+
+
+def joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def parse_device(line, number_of_line):
+    fields = line.split()
+    if len(fields) < 6 or fields[5] not in MOS_MODELS:
+        return None
+    where = f"line {number_of_line}"
+    parameters = {}
+    for field in fields[6:]:
+        if "=" not in field:
+            raise NetlistError(f"{where}: '{field}' is not name=value")
+        name, value = field.split("=", 1)
+        parameters[name.lower()] = value
+    for name in ("w", "l"):
+        if name not in parameters:
+            raise NetlistError(f"{where}: the device has no {name}")
+    if "ng" in parameters and parameters["ng"] not in ("1",):
+        raise NetlistError(f"{where}: the device already has ng={parameters['ng']}")
+    return {"name": fields[0], "drain": fields[1], "gate": fields[2], "source": fields[3], "bulk": fields[4],
+            "model": fields[5], "parameters": parameters, "where": where}
+
+
+def merge(text):
+    lines = joined_lines(text)
+    groups = {}
+    order = []
+    for index, line in enumerate(lines, start=1):
+        device = parse_device(line, index) if line[:1] in "xX" else None
+        if device is None:
+            order.append(line)
+            continue
+        ends = tuple(sorted((device["drain"], device["source"])))
+        key = (device["gate"], device["bulk"], device["model"], device["parameters"]["l"]) + ends
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+        groups[key].append(device)
+
+    merged = []
+    for item in order:
+        if isinstance(item, str):
+            merged.append(item)
+            continue
+        fingers = groups[item]
+        first = fingers[0]
+        drain, source = first["drain"], first["source"]
+        totals = {"w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+        for finger in fingers:
+            values = {name: number(finger["parameters"].get(name, "0"), finger["where"]) for name in totals}
+            if finger["drain"] != drain:
+                values["ad"], values["as"] = values["as"], values["ad"]
+                values["pd"], values["ps"] = values["ps"], values["pd"]
+            for name in totals:
+                totals[name] += values[name]
+        rest = {name: value for name, value in first["parameters"].items() if name not in totals and name not in ("ng", "l")}
+        sizes = f"w={totals['w']:.6g} l={first['parameters']['l']} ng={len(fingers)} ad={totals['ad']:.6g} " \
+                f"as={totals['as']:.6g} pd={totals['pd']:.6g} ps={totals['ps']:.6g}"
+        extra = " ".join(f"{name}={value}" for name, value in rest.items())
+        merged.append(f"{first['name']} {drain} {first['gate']} {source} {first['bulk']} {first['model']} {sizes}"
+                      + (f" {extra}" if extra else ""))
+    return "\n".join(merged) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("source", type=Path)
+    parser.add_argument("target", type=Path)
+    arguments = parser.parse_args(argv)
+    if not arguments.source.is_file():
+        raise SystemExit(f"merge_fingers: {arguments.source}: file not found")
+    try:
+        text = merge(arguments.source.read_text())
+    except NetlistError as error:
+        raise SystemExit(f"merge_fingers: {arguments.source}: {error}")
+    if ".subckt" not in text.lower() or ".ends" not in text.lower():
+        raise SystemExit(f"merge_fingers: {arguments.source}: no subcircuit")
+    arguments.target.parent.mkdir(parents=True, exist_ok=True)
+    arguments.target.write_text("* generated by scripts/merge_fingers.py from " + arguments.source.name + "\n" + text)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
