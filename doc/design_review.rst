@@ -77,3 +77,78 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - misses a row unseen
      - The gain row is measured with residues out to +/-0.5 V differential, mismatch included, at every corner.
      - gain row
+
+Review of the first landing
+---------------------------
+
+The first transistor landing and the plan change that followed it (equal stage-1 capacitors, no force logic in the back end, a CPU budget per bench) were reviewed once more. Cases L1 to L10 come from the landed design and P1 to P5 from the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1, P5
+     - Stage-1 Cs was 0.5 % smaller than Cf, which the specification does not allow. Two further trim units on the bridge node would cut each unit to 0.230 % with the 10.4 fF bridge and fail trim_step from code 9 up.
+     - departs from the specification
+     - Cs equals Cf. Two fixed trim units take the opposite reference and set code 0 at -0.5 %, and the bridge grows to keep 0.25 % a unit.
+     - trim_step and stage1_residue rows
+   * - L2
+     - The function bench held each input flat for a period, so no transistor run saw the comparator skew or the input tracking.
+     - row met for the wrong reason
+     - The function bench drives a continuous sine through 100 ohm, 7 cycles in 64 samples at -1 dBFS, and prints the SNDR of its samples beside the function figure.
+     - function row (sndr_db printed)
+   * - L3
+     - The threshold row measured the stage-1 comparators only, while the back-end and flash comparators latch on a node held by an OTA with a quarter of stage 1's capacitance, and the comparator outputs were loaded by an 8 fF estimate.
+     - row met for the wrong reason
+     - The comparator bench also drives a back-end pair and the flash from their previous stage in its amplify phase, each comparator loaded by its decision cell, and the row takes the worst of every sub-ADC.
+     - threshold row
+   * - L4
+     - Every bench started the CMFB control nodes from an initial condition near their steady state, so start-up from an unbiased loop was never shown.
+     - misses a requirement unseen
+     - A start-up bench starts both OTAs' control nodes at 0 V and at VDD, and the project row cmfb_startup asks for the output common mode within 20 mV of VCM within 15 periods at ss_cold and ff.
+     - cmfb_startup row
+   * - L5, P2
+     - Each NMOS sink carried less than the tail current, so a full-scale step cut a cascode off and the rising output slewed on the output-branch current alone. At 1.49 % the back-end gain error would take the model's SNDR at ss to about 45 dB.
+     - misses a row
+     - Each sink carries at least the tail current in both OTAs. The gain bench prints the part of the gain error due to incomplete settling, and the gain row was measured again at every corner with its samples.
+     - gain row and doc/attempts/gain_4.txt
+   * - L6
+     - stage1_residue took an absolute value and so accepted an error that the trim cannot correct.
+     - row met for the wrong reason
+     - The figure is signed (the step that the trim must add) and the row holds it to -0.5 to +3.25 %.
+     - stage1_residue row
+   * - L7
+     - The README quoted trim_step from runs of 2 and 7 samples instead of the CI run's 10.
+     - wrong figure in a document
+     - The README quotes each figure from the run that it names.
+     - README results
+   * - L8
+     - loop1 and loop2 printed the loop gain at 1 kHz, where the node shunts and the 1 MH holds of the operating point still load the loop.
+     - wrong figure
+     - The loop gain is printed at 100 kHz, above those corners and below the dominant pole.
+     - loop1 and loop2 (loop_gain_dm_db)
+   * - L9
+     - Stage 6 drove only the three flash comparators and rang with 35 % overshoot, and no bench showed the back-end margins at that load.
+     - misses a row unseen
+     - Stage 6 drives an MDAC-sized load, and loop2 shows the margins at the lightest and the heaviest back-end load.
+     - ota2_pm_dm and ota2_pm_cm rows
+   * - L10
+     - Without a maximum step, ngspice's steps reached 3 ns in the amplify phase, half the period of the stage-6 ringing.
+     - figure not resolved
+     - The whole-converter and settling benches give a maximum step of 1 ns, and their figures were compared once with 0.5 ns.
+     - BIRSTA_TMAX run of the function bench and a 0.5 ns copy of the settling bench
+   * - P1
+     - The fault ota1_tail_ratio patches the SPICE file, while a drawn cell is simulated from the layout built before the patch.
+     - blocks CI
+     - The fault's build step reruns the layout scripts and the extraction, and the layout script reads its sizes from the SPICE file.
+     - faults check of spec:stage1_residue
+   * - P3, P4
+     - The CPU budget left out the model's characterisation, the analog configurations, start-up, tracking and the back-end comparators, and one work order could spend the whole budget.
+     - misses the CI aim
+     - Every bench has a line in the budget, and the CPU seconds of each bench are recorded in the README from the CI run.
+     - README, simulation time
