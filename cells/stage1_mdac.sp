@@ -1,23 +1,22 @@
 .subckt stage1_mdac VINP VINN XP XN OUTP OUTN VREFP VREFN VCM VCMI PS PSB PSE PA PAB UP UPB MID MIDB DN DNB VDD VSS
 
 * capacitors, four 50 fF units each, top plate on the summing node
-* cs units are 0.5 % smaller than cf units, so trim code 2 gives the nominal step
 xcfp1 XP bfp cap_cmim w=5.75u l=5.75u
 xcfp2 XP bfp cap_cmim w=5.75u l=5.75u
 xcfp3 XP bfp cap_cmim w=5.75u l=5.75u
 xcfp4 XP bfp cap_cmim w=5.75u l=5.75u
-xcsp1 XP bsp cap_cmim w=5.75u l=5.72u
-xcsp2 XP bsp cap_cmim w=5.75u l=5.72u
-xcsp3 XP bsp cap_cmim w=5.75u l=5.72u
-xcsp4 XP bsp cap_cmim w=5.75u l=5.72u
+xcsp1 XP bsp cap_cmim w=5.75u l=5.75u
+xcsp2 XP bsp cap_cmim w=5.75u l=5.75u
+xcsp3 XP bsp cap_cmim w=5.75u l=5.75u
+xcsp4 XP bsp cap_cmim w=5.75u l=5.75u
 xcfn1 XN bfn cap_cmim w=5.75u l=5.75u
 xcfn2 XN bfn cap_cmim w=5.75u l=5.75u
 xcfn3 XN bfn cap_cmim w=5.75u l=5.75u
 xcfn4 XN bfn cap_cmim w=5.75u l=5.75u
-xcsn1 XN bsn cap_cmim w=5.75u l=5.72u
-xcsn2 XN bsn cap_cmim w=5.75u l=5.72u
-xcsn3 XN bsn cap_cmim w=5.75u l=5.72u
-xcsn4 XN bsn cap_cmim w=5.75u l=5.72u
+xcsn1 XN bsn cap_cmim w=5.75u l=5.75u
+xcsn2 XN bsn cap_cmim w=5.75u l=5.75u
+xcsn3 XN bsn cap_cmim w=5.75u l=5.75u
+xcsn4 XN bsn cap_cmim w=5.75u l=5.75u
 
 * input sampling gates
 * l=0.3u has the lowest mid-rail resistance, 1.7 kohm each at ss_cold, 0.85 kohm for both branches

@@ -7,49 +7,56 @@ xi2 T2B TRIM2 VDD VSS sg13g2_inv_1
 xi3 T3B TRIM3 VDD VSS sg13g2_inv_1
 
 * bridge, p side
-* 10.4 fF against 32 fF of array and 1.5 fF of wiring gives 0.505 fF, 0.25 % of cf, per unit
-xcbp XP bxp cap_cmim w=2.58u l=2.58u
+* 12.1 fF against 37 fF of array, 1.5 fF of wiring and 1.6 fF of switches gives 0.505 fF, 0.25 % of cf, per unit
+xcbp XP bxp cap_cmim w=2.79u l=2.79u
 xrbp bxp P1E VCMI VSS sg13_lv_nmos w=0.5u l=0.13u
 xwbp bxp VSS cparasitic c=1.5f
 
-* binary array, p side, smallest cap_cmim as the unit
-xa0p bxp a0p cap_cmim w=1.14u l=1.14u
-xa1p1 bxp a1p cap_cmim w=1.14u l=1.14u
-xa1p2 bxp a1p cap_cmim w=1.14u l=1.14u
-xa2p1 bxp a2p cap_cmim w=1.14u l=1.14u
-xa2p2 bxp a2p cap_cmim w=1.14u l=1.14u
-xa2p3 bxp a2p cap_cmim w=1.14u l=1.14u
-xa2p4 bxp a2p cap_cmim w=1.14u l=1.14u
-xa3p1 bxp a3p cap_cmim w=1.14u l=1.14u
-xa3p2 bxp a3p cap_cmim w=1.14u l=1.14u
-xa3p3 bxp a3p cap_cmim w=1.14u l=1.14u
-xa3p4 bxp a3p cap_cmim w=1.14u l=1.14u
-xa3p5 bxp a3p cap_cmim w=1.14u l=1.14u
-xa3p6 bxp a3p cap_cmim w=1.14u l=1.14u
-xa3p7 bxp a3p cap_cmim w=1.14u l=1.14u
-xa3p8 bxp a3p cap_cmim w=1.14u l=1.14u
+* binary array, p side, unit just over the 1.3 um2 least MIM area
+xa0p bxp a0p cap_cmim w=1.15u l=1.15u
+xa1p1 bxp a1p cap_cmim w=1.15u l=1.15u
+xa1p2 bxp a1p cap_cmim w=1.15u l=1.15u
+xa2p1 bxp a2p cap_cmim w=1.15u l=1.15u
+xa2p2 bxp a2p cap_cmim w=1.15u l=1.15u
+xa2p3 bxp a2p cap_cmim w=1.15u l=1.15u
+xa2p4 bxp a2p cap_cmim w=1.15u l=1.15u
+xa3p1 bxp a3p cap_cmim w=1.15u l=1.15u
+xa3p2 bxp a3p cap_cmim w=1.15u l=1.15u
+xa3p3 bxp a3p cap_cmim w=1.15u l=1.15u
+xa3p4 bxp a3p cap_cmim w=1.15u l=1.15u
+xa3p5 bxp a3p cap_cmim w=1.15u l=1.15u
+xa3p6 bxp a3p cap_cmim w=1.15u l=1.15u
+xa3p7 bxp a3p cap_cmim w=1.15u l=1.15u
+xa3p8 bxp a3p cap_cmim w=1.15u l=1.15u
+
+* two units on the n-side bus take the opposite reference, so code 0 is -0.5 % and code 2 nominal
+xap1 bxp rbn cap_cmim w=1.15u l=1.15u
+xap2 bxp rbn cap_cmim w=1.15u l=1.15u
 
 * bridge, n side
-xcbn XN bxn cap_cmim w=2.58u l=2.58u
+xcbn XN bxn cap_cmim w=2.79u l=2.79u
 xrbn bxn P1E VCMI VSS sg13_lv_nmos w=0.5u l=0.13u
 xwbn bxn VSS cparasitic c=1.5f
 
 * binary array, n side
-xa0n bxn a0n cap_cmim w=1.14u l=1.14u
-xa1n1 bxn a1n cap_cmim w=1.14u l=1.14u
-xa1n2 bxn a1n cap_cmim w=1.14u l=1.14u
-xa2n1 bxn a2n cap_cmim w=1.14u l=1.14u
-xa2n2 bxn a2n cap_cmim w=1.14u l=1.14u
-xa2n3 bxn a2n cap_cmim w=1.14u l=1.14u
-xa2n4 bxn a2n cap_cmim w=1.14u l=1.14u
-xa3n1 bxn a3n cap_cmim w=1.14u l=1.14u
-xa3n2 bxn a3n cap_cmim w=1.14u l=1.14u
-xa3n3 bxn a3n cap_cmim w=1.14u l=1.14u
-xa3n4 bxn a3n cap_cmim w=1.14u l=1.14u
-xa3n5 bxn a3n cap_cmim w=1.14u l=1.14u
-xa3n6 bxn a3n cap_cmim w=1.14u l=1.14u
-xa3n7 bxn a3n cap_cmim w=1.14u l=1.14u
-xa3n8 bxn a3n cap_cmim w=1.14u l=1.14u
+xa0n bxn a0n cap_cmim w=1.15u l=1.15u
+xa1n1 bxn a1n cap_cmim w=1.15u l=1.15u
+xa1n2 bxn a1n cap_cmim w=1.15u l=1.15u
+xa2n1 bxn a2n cap_cmim w=1.15u l=1.15u
+xa2n2 bxn a2n cap_cmim w=1.15u l=1.15u
+xa2n3 bxn a2n cap_cmim w=1.15u l=1.15u
+xa2n4 bxn a2n cap_cmim w=1.15u l=1.15u
+xa3n1 bxn a3n cap_cmim w=1.15u l=1.15u
+xa3n2 bxn a3n cap_cmim w=1.15u l=1.15u
+xa3n3 bxn a3n cap_cmim w=1.15u l=1.15u
+xa3n4 bxn a3n cap_cmim w=1.15u l=1.15u
+xa3n5 bxn a3n cap_cmim w=1.15u l=1.15u
+xa3n6 bxn a3n cap_cmim w=1.15u l=1.15u
+xa3n7 bxn a3n cap_cmim w=1.15u l=1.15u
+xa3n8 bxn a3n cap_cmim w=1.15u l=1.15u
+xan1 bxn rbp cap_cmim w=1.15u l=1.15u
+xan2 bxn rbp cap_cmim w=1.15u l=1.15u
+
 
 * reference bus, p side
 * it follows the stage-1 Cs bottom plate, and sits on VCM while sampling
