@@ -1,10 +1,11 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIG = signoff/birsta.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all deps test reset logic signoff function staircase dnl blocks plots clean
+.PHONY: all deps test reset logic signoff function staircase dnl blocks plots clean layout layout-caps
 
 all: test signoff
 
@@ -43,6 +44,13 @@ signoff: deps
 plots: deps
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) scripts/plot_ota_gain.py
+
+layout: layout-caps
+
+# capacitor cells, drawn with the kit's PCells through the klayout module
+layout-caps:
+	$(PYTHON_EXE) layout/stage1_mdac.py
+	$(PYTHON_EXE) layout/stage1_trim.py
 
 clean:
 	rm -rf build

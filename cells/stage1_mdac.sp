@@ -18,6 +18,28 @@ xcsn2 XN bsn cap_cmim w=5.75u l=5.75u
 xcsn3 XN bsn cap_cmim w=5.75u l=5.75u
 xcsn4 XN bsn cap_cmim w=5.75u l=5.75u
 
+* dummy ring, both plates on VSS
+xd1 VSS VSS cap_cmim w=5.75u l=5.75u
+xd2 VSS VSS cap_cmim w=5.75u l=5.75u
+xd3 VSS VSS cap_cmim w=5.75u l=5.75u
+xd4 VSS VSS cap_cmim w=5.75u l=5.75u
+xd5 VSS VSS cap_cmim w=5.75u l=5.75u
+xd6 VSS VSS cap_cmim w=5.75u l=5.75u
+xd7 VSS VSS cap_cmim w=5.75u l=5.75u
+xd8 VSS VSS cap_cmim w=5.75u l=5.75u
+xd9 VSS VSS cap_cmim w=5.75u l=5.75u
+xd10 VSS VSS cap_cmim w=5.75u l=5.75u
+xd11 VSS VSS cap_cmim w=5.75u l=5.75u
+xd12 VSS VSS cap_cmim w=5.75u l=5.75u
+xd13 VSS VSS cap_cmim w=5.75u l=5.75u
+xd14 VSS VSS cap_cmim w=5.75u l=5.75u
+xd15 VSS VSS cap_cmim w=5.75u l=5.75u
+xd16 VSS VSS cap_cmim w=5.75u l=5.75u
+xd17 VSS VSS cap_cmim w=5.75u l=5.75u
+xd18 VSS VSS cap_cmim w=5.75u l=5.75u
+xd19 VSS VSS cap_cmim w=5.75u l=5.75u
+xd20 VSS VSS cap_cmim w=5.75u l=5.75u
+
 * input sampling gates
 * l=0.3u has the lowest mid-rail resistance, 1.7 kohm each at ss_cold, 0.85 kohm for both branches
 xsfpn VINP PS bfp VSS sg13_lv_nmos w=5u l=0.3u ng=2

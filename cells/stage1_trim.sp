@@ -7,10 +7,9 @@ xi2 T2B TRIM2 VDD VSS sg13g2_inv_1
 xi3 T3B TRIM3 VDD VSS sg13g2_inv_1
 
 * bridge, p side
-* 12.1 fF against 37 fF of array, 1.5 fF of wiring and 1.6 fF of switches gives 0.505 fF, 0.25 % of cf, per unit
-xcbp XP bxp cap_cmim w=2.79u l=2.79u
+* 13 fF against 37 fF of array and 19 fF of extracted wiring and switch gives 0.505 fF, 0.25 % of cf, per unit
+xcbp XP bxp cap_cmim w=2.89u l=2.89u
 xrbp bxp P1E VCMI VSS sg13_lv_nmos w=0.5u l=0.13u
-xwbp bxp VSS cparasitic c=1.5f
 
 * binary array, p side, unit just over the 1.3 um2 least MIM area
 xa0p bxp a0p cap_cmim w=1.15u l=1.15u
@@ -34,9 +33,9 @@ xap1 bxp rbn cap_cmim w=1.15u l=1.15u
 xap2 bxp rbn cap_cmim w=1.15u l=1.15u
 
 * bridge, n side
-xcbn XN bxn cap_cmim w=2.79u l=2.79u
+* 0.6 fF above the p side, for the other side's reference that its bridge node picks up in the layout
+xcbn XN bxn cap_cmim w=2.96u l=2.96u
 xrbn bxn P1E VCMI VSS sg13_lv_nmos w=0.5u l=0.13u
-xwbn bxn VSS cparasitic c=1.5f
 
 * binary array, n side
 xa0n bxn a0n cap_cmim w=1.15u l=1.15u
@@ -57,6 +56,39 @@ xa3n8 bxn a3n cap_cmim w=1.15u l=1.15u
 xan1 bxn rbp cap_cmim w=1.15u l=1.15u
 xan2 bxn rbp cap_cmim w=1.15u l=1.15u
 
+* dummy ring and two dummies beside it, both plates on VSS
+xd1 VSS VSS cap_cmim w=1.15u l=1.15u
+xd2 VSS VSS cap_cmim w=1.15u l=1.15u
+xd3 VSS VSS cap_cmim w=1.15u l=1.15u
+xd4 VSS VSS cap_cmim w=1.15u l=1.15u
+xd5 VSS VSS cap_cmim w=1.15u l=1.15u
+xd6 VSS VSS cap_cmim w=1.15u l=1.15u
+xd7 VSS VSS cap_cmim w=1.15u l=1.15u
+xd8 VSS VSS cap_cmim w=1.15u l=1.15u
+xd9 VSS VSS cap_cmim w=1.15u l=1.15u
+xd10 VSS VSS cap_cmim w=1.15u l=1.15u
+xd11 VSS VSS cap_cmim w=1.15u l=1.15u
+xd12 VSS VSS cap_cmim w=1.15u l=1.15u
+xd13 VSS VSS cap_cmim w=1.15u l=1.15u
+xd14 VSS VSS cap_cmim w=1.15u l=1.15u
+xd15 VSS VSS cap_cmim w=1.15u l=1.15u
+xd16 VSS VSS cap_cmim w=1.15u l=1.15u
+xd17 VSS VSS cap_cmim w=1.15u l=1.15u
+xd18 VSS VSS cap_cmim w=1.15u l=1.15u
+xd19 VSS VSS cap_cmim w=1.15u l=1.15u
+xd20 VSS VSS cap_cmim w=1.15u l=1.15u
+xd21 VSS VSS cap_cmim w=1.15u l=1.15u
+xd22 VSS VSS cap_cmim w=1.15u l=1.15u
+xd23 VSS VSS cap_cmim w=1.15u l=1.15u
+xd24 VSS VSS cap_cmim w=1.15u l=1.15u
+xd25 VSS VSS cap_cmim w=1.15u l=1.15u
+xd26 VSS VSS cap_cmim w=1.15u l=1.15u
+xd27 VSS VSS cap_cmim w=1.15u l=1.15u
+xd28 VSS VSS cap_cmim w=1.15u l=1.15u
+xd29 VSS VSS cap_cmim w=1.15u l=1.15u
+xd30 VSS VSS cap_cmim w=1.15u l=1.15u
+xd31 VSS VSS cap_cmim w=1.15u l=1.15u
+xd32 VSS VSS cap_cmim w=1.15u l=1.15u
 
 * reference bus, p side
 * it follows the stage-1 Cs bottom plate, and sits on VCM while sampling
