@@ -24,14 +24,17 @@ vxp15 xp15 0 0.35
 vxn15 xn15 0 0.35
 vxpf xpf 0 0.35
 
+* a code is set 4.5 % above 0.25 % of cf here, which the trim bench on the extracted stage 1 reads as 0.25 %,
+* because the wiring of cs and the amplifier's compression at the larger residues take the difference
 .control
 ac lin 1 1meg 1meg
+let target = 0.0025 * 1.045
 let scale = 1 / (2 * pi * 1e6)
 let cf = abs(imag(i(vxpf))) * scale
 let unit_p = abs(imag(i(vxp15)) - imag(i(vxp0))) * scale / 15
 let unit_n = abs(imag(i(vxn15)) - imag(i(vxn0))) * scale / 15
-let error_p = abs(unit_p / cf / 0.0025 - 1) * 100
-let error_n = abs(unit_n / cf / 0.0025 - 1) * 100
+let error_p = abs(unit_p / cf / target - 1) * 100
+let error_n = abs(unit_n / cf / target - 1) * 100
 let error = max(error_p, error_n)
 let offset = max(abs(imag(i(vxp2))), abs(imag(i(vxn2)))) * scale / cf * 100
 let unit_ff = unit_p * 1e15

@@ -7,8 +7,9 @@ xi2 T2B TRIM2 VDD VSS sg13g2_inv_1
 xi3 T3B TRIM3 VDD VSS sg13g2_inv_1
 
 * bridge, p side
-* 13 fF against 37 fF of array and 19 fF of extracted wiring and switch gives 0.505 fF, 0.25 % of cf, per unit
-xcbp XP bxp cap_cmim w=2.89u l=2.89u
+* 15.9 fF against 37 fF of array and 25 fF of extracted wiring and switch, for 0.25 % of cs a code
+* in the trim bench on the extracted stage 1
+xcbp XP bxp cap_cmim w=3.2u l=3.2u
 xrbp bxp P1E VCMI VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * binary array, p side, unit just over the 1.3 um2 least MIM area
@@ -33,8 +34,8 @@ xap1 bxp rbn cap_cmim w=1.15u l=1.15u
 xap2 bxp rbn cap_cmim w=1.15u l=1.15u
 
 * bridge, n side
-* 0.6 fF above the p side, for the other side's reference that its bridge node picks up in the layout
-xcbn XN bxn cap_cmim w=2.96u l=2.96u
+* 0.8 fF below the p side, whose bridge node carries the longer spine and faces the dummy ring
+xcbn XN bxn cap_cmim w=3.12u l=3.12u
 xrbn bxn P1E VCMI VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * binary array, n side
@@ -92,58 +93,59 @@ xd32 VSS VSS cap_cmim w=1.15u l=1.15u
 
 * reference bus, p side
 * it follows the stage-1 Cs bottom plate, and sits on VCM while sampling
+* the PMOS carries VREFP and the NMOS carries VREFN, into up to 300 fF of drawn wiring and units
 xbpun VREFP UP rbp VSS sg13_lv_nmos w=0.5u l=0.3u
-xbpup VREFP UPB rbp VDD sg13_lv_pmos w=1u l=0.3u
-xbpmn VCM MID rbp VSS sg13_lv_nmos w=0.5u l=0.3u
-xbpmp VCM MIDB rbp VDD sg13_lv_pmos w=1u l=0.3u
-xbpsn VCM P1 rbp VSS sg13_lv_nmos w=0.5u l=0.3u
-xbpsp VCM P1B rbp VDD sg13_lv_pmos w=1u l=0.3u
-xbpdn VREFN DN rbp VSS sg13_lv_nmos w=0.5u l=0.3u
+xbpup VREFP UPB rbp VDD sg13_lv_pmos w=4u l=0.3u ng=2
+xbpmn VCM MID rbp VSS sg13_lv_nmos w=1u l=0.3u
+xbpmp VCM MIDB rbp VDD sg13_lv_pmos w=2u l=0.3u
+xbpsn VCM P1 rbp VSS sg13_lv_nmos w=1u l=0.3u
+xbpsp VCM P1B rbp VDD sg13_lv_pmos w=2u l=0.3u
+xbpdn VREFN DN rbp VSS sg13_lv_nmos w=2u l=0.3u ng=2
 xbpdp VREFN DNB rbp VDD sg13_lv_pmos w=1u l=0.3u
 
 * reference bus, n side
-xbnun VREFN UP rbn VSS sg13_lv_nmos w=0.5u l=0.3u
+xbnun VREFN UP rbn VSS sg13_lv_nmos w=2u l=0.3u ng=2
 xbnup VREFN UPB rbn VDD sg13_lv_pmos w=1u l=0.3u
-xbnmn VCM MID rbn VSS sg13_lv_nmos w=0.5u l=0.3u
-xbnmp VCM MIDB rbn VDD sg13_lv_pmos w=1u l=0.3u
-xbnsn VCM P1 rbn VSS sg13_lv_nmos w=0.5u l=0.3u
-xbnsp VCM P1B rbn VDD sg13_lv_pmos w=1u l=0.3u
+xbnmn VCM MID rbn VSS sg13_lv_nmos w=1u l=0.3u
+xbnmp VCM MIDB rbn VDD sg13_lv_pmos w=2u l=0.3u
+xbnsn VCM P1 rbn VSS sg13_lv_nmos w=1u l=0.3u
+xbnsp VCM P1B rbn VDD sg13_lv_pmos w=2u l=0.3u
 xbndn VREFP DN rbn VSS sg13_lv_nmos w=0.5u l=0.3u
-xbndp VREFP DNB rbn VDD sg13_lv_pmos w=1u l=0.3u
+xbndp VREFP DNB rbn VDD sg13_lv_pmos w=4u l=0.3u ng=2
 
 * code switches, bit k on the bus, else on VCM
-* 17 fF at most behind each, so minimum gates settle in well under 1 ns
-xs0pa rbp TRIM0 a0p VSS sg13_lv_nmos w=0.5u l=0.3u
-xs0pb rbp T0B a0p VDD sg13_lv_pmos w=1u l=0.3u
+* up to 100 fF of drawn wiring behind each, so the bus side is twice the least width
+xs0pa rbp TRIM0 a0p VSS sg13_lv_nmos w=1u l=0.3u
+xs0pb rbp T0B a0p VDD sg13_lv_pmos w=2u l=0.3u
 xs0pc VCM T0B a0p VSS sg13_lv_nmos w=0.5u l=0.3u
 xs0pd VCM TRIM0 a0p VDD sg13_lv_pmos w=1u l=0.3u
-xs1pa rbp TRIM1 a1p VSS sg13_lv_nmos w=0.5u l=0.3u
-xs1pb rbp T1B a1p VDD sg13_lv_pmos w=1u l=0.3u
+xs1pa rbp TRIM1 a1p VSS sg13_lv_nmos w=1u l=0.3u
+xs1pb rbp T1B a1p VDD sg13_lv_pmos w=2u l=0.3u
 xs1pc VCM T1B a1p VSS sg13_lv_nmos w=0.5u l=0.3u
 xs1pd VCM TRIM1 a1p VDD sg13_lv_pmos w=1u l=0.3u
-xs2pa rbp TRIM2 a2p VSS sg13_lv_nmos w=0.5u l=0.3u
-xs2pb rbp T2B a2p VDD sg13_lv_pmos w=1u l=0.3u
+xs2pa rbp TRIM2 a2p VSS sg13_lv_nmos w=1u l=0.3u
+xs2pb rbp T2B a2p VDD sg13_lv_pmos w=2u l=0.3u
 xs2pc VCM T2B a2p VSS sg13_lv_nmos w=0.5u l=0.3u
 xs2pd VCM TRIM2 a2p VDD sg13_lv_pmos w=1u l=0.3u
-xs3pa rbp TRIM3 a3p VSS sg13_lv_nmos w=0.5u l=0.3u
-xs3pb rbp T3B a3p VDD sg13_lv_pmos w=1u l=0.3u
+xs3pa rbp TRIM3 a3p VSS sg13_lv_nmos w=1u l=0.3u
+xs3pb rbp T3B a3p VDD sg13_lv_pmos w=2u l=0.3u
 xs3pc VCM T3B a3p VSS sg13_lv_nmos w=0.5u l=0.3u
 xs3pd VCM TRIM3 a3p VDD sg13_lv_pmos w=1u l=0.3u
 
-xs0na rbn TRIM0 a0n VSS sg13_lv_nmos w=0.5u l=0.3u
-xs0nb rbn T0B a0n VDD sg13_lv_pmos w=1u l=0.3u
+xs0na rbn TRIM0 a0n VSS sg13_lv_nmos w=1u l=0.3u
+xs0nb rbn T0B a0n VDD sg13_lv_pmos w=2u l=0.3u
 xs0nc VCM T0B a0n VSS sg13_lv_nmos w=0.5u l=0.3u
 xs0nd VCM TRIM0 a0n VDD sg13_lv_pmos w=1u l=0.3u
-xs1na rbn TRIM1 a1n VSS sg13_lv_nmos w=0.5u l=0.3u
-xs1nb rbn T1B a1n VDD sg13_lv_pmos w=1u l=0.3u
+xs1na rbn TRIM1 a1n VSS sg13_lv_nmos w=1u l=0.3u
+xs1nb rbn T1B a1n VDD sg13_lv_pmos w=2u l=0.3u
 xs1nc VCM T1B a1n VSS sg13_lv_nmos w=0.5u l=0.3u
 xs1nd VCM TRIM1 a1n VDD sg13_lv_pmos w=1u l=0.3u
-xs2na rbn TRIM2 a2n VSS sg13_lv_nmos w=0.5u l=0.3u
-xs2nb rbn T2B a2n VDD sg13_lv_pmos w=1u l=0.3u
+xs2na rbn TRIM2 a2n VSS sg13_lv_nmos w=1u l=0.3u
+xs2nb rbn T2B a2n VDD sg13_lv_pmos w=2u l=0.3u
 xs2nc VCM T2B a2n VSS sg13_lv_nmos w=0.5u l=0.3u
 xs2nd VCM TRIM2 a2n VDD sg13_lv_pmos w=1u l=0.3u
-xs3na rbn TRIM3 a3n VSS sg13_lv_nmos w=0.5u l=0.3u
-xs3nb rbn T3B a3n VDD sg13_lv_pmos w=1u l=0.3u
+xs3na rbn TRIM3 a3n VSS sg13_lv_nmos w=1u l=0.3u
+xs3nb rbn T3B a3n VDD sg13_lv_pmos w=2u l=0.3u
 xs3nc VCM T3B a3n VSS sg13_lv_nmos w=0.5u l=0.3u
 xs3nd VCM TRIM3 a3n VDD sg13_lv_pmos w=1u l=0.3u
 

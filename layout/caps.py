@@ -127,9 +127,9 @@ def mos(drawing, kind, params, x, y):
 class Channel:
     """Metal3 tracks, one a net, that Metal2 feeds from below and Metal4 drops from above meet."""
 
-    def __init__(self, drawing, nets, top):
+    def __init__(self, drawing, nets, top, pitch=track_pitch):
         self.drawing = drawing
-        self.y = {net: top - index * track_pitch for index, net in enumerate(nets)}
+        self.y = {net: top - index * pitch for index, net in enumerate(nets)}
         self.span = {net: [] for net in nets}
 
     def rise(self, net, x, y):
@@ -153,17 +153,36 @@ class Channel:
                 self.drawing.label("m3", start + 0.15, self.y[net], net)
 
 
-def device_row(drawing, devices, channel, x, y):
+def mos_width(drawing, kind, params):
+    cell = drawing.pcell(kind, {"w": params["w"], "l": params["l"], "ng": params.get("ng", "1")})
+    return [box for box in drawing.bounds(cell, "m1") if box.bottom >= -0.001][-1].center().x + 1.42
+
+
+def device_row(drawing, devices, channel, x, y, pinned=None, keepout=()):
     """nMOS from x to the right, then pMOS in one n-well, each feed raised to its track.
 
+    pinned places a device at a given x, the others filling the row up to it. No device covers a
+    keepout span, where a drop from above must not run over a feed.
     Returns the extents of the two regions for their body taps.
     """
+    pinned = pinned or {}
     regions = {}
     for kind in ("sg13_lv_nmos", "sg13_lv_pmos"):
         start = x
-        for name, nodes, model, params in devices:
-            if model != kind:
-                continue
+        queue = [device for device in devices if device[2] == kind and device[0] not in pinned]
+        waiting = sorted((device for device in devices if device[2] == kind and device[0] in pinned),
+                         key=lambda device: pinned[device[0]])
+        while queue or waiting:
+            if waiting and (not queue or x + mos_width(drawing, kind[8:], queue[0][3]) > pinned[waiting[0][0]]):
+                device = waiting.pop(0)
+                x = max(x, pinned[device[0]])
+            else:
+                device = queue.pop(0)
+            name, nodes, model, params = device
+            width = mos_width(drawing, kind[8:], params)
+            for low, high in keepout:
+                if x < high and x + width > low:
+                    x = high
             drain, gate, source = nodes[:3]
             feeds, x = mos(drawing, kind[8:], params, x, y)
             for index, (fx, fy) in enumerate(feeds[:-1]):
@@ -230,7 +249,7 @@ class UnitArray:
                     continue
                 top, bottom = units[key].pop(0)
                 drawing.square("tm1", *self.centre(row, col), self.plate)
-                offset = -0.35 + 0.6 * (row - 1) if size < 2 else 0.6 + 1.2 * (row - 1)
+                offset = -0.4 + 0.68 * (row - 1) if size < 2 else 0.6 + 1.2 * (row - 1)
                 drawing.square("via4", x + offset, y - 0.3, 0.19)
                 drawing.square("m4", x + offset, y - 0.3, 0.4)
                 channel.drop(bottom, x + offset, y - 0.3)
@@ -257,19 +276,23 @@ class UnitArray:
         cols = [col for col in range(1, self.cols - 1) if self.grid[row - 1][col - 1] != "dummy"]
         return self.centre(row, cols[0]), self.centre(row, cols[-1])
 
-    def sheets(self, row_nets):
-        """A TopMetal1 band over each core row, joined to the next row of its net at the last column only.
-
-        A wider sheet would cover the bottom-plate drops of the other side where they cross between rows,
-        and couple its references into this side's top plate.
-        """
+    def sheets(self):
+        """A TopMetal1 band over each core row. Rows of one net are joined outside the array, because a
+        band across the gap between rows would cover the other side's bottom-plate drops there."""
         half = self.plate / 2
-        for row, net in enumerate(row_nets, start=1):
+        for row in range(1, self.rows - 1):
             (left, y), (right, _) = self.span(row)
             self.drawing.box("tm1", left - half, y - half, right + half, y + half)
-            if row < len(row_nets) and row_nets[row] == net:
-                _, (last, below) = self.span(row + 1)
-                self.drawing.box("tm1", min(right, last) - half, below, min(right, last) + half, y)
+
+    def spine(self, rows, side, x, reach=None):
+        """TopMetal2 from the end unit of each row over the ring to one spine outside it.
+
+        reach gives the rows the spine runs past, so that both sides' spines can load their nets alike.
+        """
+        ends = [self.hop(row, side, x) for row in rows]
+        span = [self.centre(row, 0)[1] for row in reach or rows]
+        self.drawing.box("tm2", x - 1.0, min(span) - 1.0, x + 1.0, max(span) + 1.0)
+        return min(ends)
 
     def hop(self, row, side, spine):
         """TopMetal2 over the ring from the end unit of a core row to a spine outside it."""

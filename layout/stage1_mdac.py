@@ -15,14 +15,13 @@ for name, (top, bottom), model, params in capacitors:
     units.setdefault(bottom, []).append((top, bottom))
 size = float(capacitors[0][3]["w"].rstrip("u"))
 
-# cs and cf of each side common centroid over its two rows
+# cs and cf of both sides common centroid, each side's rows joined beside the array
 grid = [
     ["bfp", "bsp", "bsp", "bfp"],
-    ["bsp", "bfp", "bfp", "bsp"],
     ["bfn", "bsn", "bsn", "bfn"],
     ["bsn", "bfn", "bfn", "bsn"],
+    ["bsp", "bfp", "bfp", "bsp"],
 ]
-row_nets = ["XP", "XP", "XN", "XN"]
 
 # summing nodes on the tracks nearest the switches, between fixed nets
 sensitive = ["VCM", "XP", "VCMI", "XN", "VDD"]
@@ -32,19 +31,23 @@ for net in ports + [node for device in transistors for node in device[1][:3]] + 
         nets.append(net)
 nets += sensitive
 
+# summing-node drops beside the array, each just left of its top-plate switch and over no other feed
+pitch = size + 1.85
+spines = {"XP": ([1, 4], -1, 0.0), "XN": ([2, 3], 1, 0.0 + 3.0 + 5 * pitch + size + 3.0)}
+keepout = [(spine - 0.6, spine + 0.6) for rows, side, spine in spines.values()]
+switches = {device[0]: spines[device[1][0]][2] + 0.6 for device in transistors if device[1][0] in spines}
+
 drawing = Drawing("stage1_mdac")
 channel_top = 4.0 + (len(nets) - 1) * 0.6
 channel = Channel(drawing, nets, channel_top)
-regions, right = device_row(drawing, transistors, channel, 0.0, 0.0)
+regions, right = device_row(drawing, transistors, channel, 0.0, 0.0, switches, keepout)
 body_taps(drawing, regions, channel, -1.0, 3.0)
 
-pitch = size + 1.85
-array = UnitArray(drawing, size, pitch, pitch, grid, 6.0, channel_top + 3.0)
+array = UnitArray(drawing, size, pitch, pitch, grid, 3.0, channel_top + 3.0)
 array.draw(units, channel)
-array.sheets(row_nets)
-spines = {"XP": (2, -1, 3.0), "XN": (3, 1, array.origin(0, array.cols - 1)[0] + size + 3.0)}
-for net, (row, side, spine) in spines.items():
-    y = array.hop(row, side, spine)
+array.sheets()
+for net, (rows, side, spine) in spines.items():
+    y = array.spine(rows, side, spine, [1, 4])
     drawing.stack(spine, y, "m4", "tm2")
     channel.drop(net, spine, y)
 tie_x, tie_y = array.tie

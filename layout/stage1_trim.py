@@ -20,32 +20,39 @@ for name, (top, bottom), model, params in capacitors:
 
 size = float(capacitors[-1][3]["w"].rstrip("u"))
 
-# each side common centroid over its two rows, the lsb and one dummy the only odd pair
+# both sides common centroid, the lsb and one dummy the only odd pair of each
 grid = [
     ["a3p", "a2p", "a3p", "rbn", "a1p", "a3p", "a2p", "a3p", "a0p"],
-    ["dummy", "a3p", "a2p", "a3p", "a1p", "rbn", "a3p", "a2p", "a3p"],
-    ["a3n", "a2n", "a3n", "rbp", "a1n", "a3n", "a2n", "a3n", "a0n"],
     ["dummy", "a3n", "a2n", "a3n", "a1n", "rbp", "a3n", "a2n", "a3n"],
+    ["a3n", "a2n", "a3n", "rbp", "a1n", "a3n", "a2n", "a3n", "a0n"],
+    ["dummy", "a3p", "a2p", "a3p", "a1p", "rbn", "a3p", "a2p", "a3p"],
 ]
-row_nets = ["bxp", "bxp", "bxn", "bxn"]
 
 # bridge nodes and summing nodes on the tracks nearest the switches, between fixed nets
-sensitive = ["VCM", "bxp", "VREFP", "XP", "VCMI", "XN", "VREFN", "bxn", "VDD"]
+sensitive = ["VCM", "XP", "VREFP", "bxp", "VCMI", "bxn", "VREFN", "XN", "VDD"]
 nets = ["VSS"]
 for net in ports + [node for device in transistors + inverters for node in device[1][:3]] + list(units):
     if net not in nets + sensitive:
         nets.append(net)
 nets += sensitive
 
+# bridges beside the array, each bottom-plate drop (1.6 from its spine) on its reset's drain feed
 drawing = Drawing("stage1_trim")
-channel_top = 5.5 + (len(nets) - 1) * 0.6
-channel = Channel(drawing, nets, channel_top)
+pitch_x, pitch_y = 3.54, 4.1
+width = 10 * pitch_x + size
+resets = {device[1][0]: device for device in transistors if device[1][0] in ("bxp", "bxn")}
+params = resets["bxp"][3]
+drain = drawing.bounds(drawing.pcell("nmos", {"w": params["w"], "l": params["l"], "ng": "1"}), "m1")[1].center().x
+first = 0.6
+spines = {"bxp": ([1, 4], -1, first + drain + 1.6, "XP")}
+spines["bxn"] = ([2, 3], 1, spines["bxp"][2] + 3.5 + width + 3.5, "XN")
+pinned = {resets["bxp"][0]: first, resets["bxn"][0]: spines["bxn"][2] + 1.6 - drain}
+keepout = [(spine - 0.6, spine + 0.6) for rows, side, spine, top in spines.values()]
 
-# the bridge resets first, under the bridges, so the bridge nodes' tracks stay short
-nmos = [device for device in transistors if device[2] == "sg13_lv_nmos"]
-resets = sorted((device for device in nmos if device[1][0] in ("bxp", "bxn")), key=lambda device: device[1][0] != "bxn")
-order = resets + [device for device in transistors if device not in resets]
-regions, right = device_row(drawing, order, channel, 0.0, 0.0)
+# wide track pitch, because the bus and bottom-plate tracks run the length of the row
+channel_top = 5.5 + (len(nets) - 1) * 0.9
+channel = Channel(drawing, nets, channel_top, 0.9)
+regions, right = device_row(drawing, transistors, channel, 0.0, 0.0, pinned, keepout)
 body_taps(drawing, regions, channel, -1.0, 2.0)
 
 # code complements from the kit's own inverter layout
@@ -72,19 +79,14 @@ channel.rise("VSS", x + 0.6, -0.145)
 drawing.square("via1", x + 1.2, 3.78, 0.19)
 channel.rise("VDD", x + 1.2, 3.635)
 
-# unit array right of the bridges, both hung on the left
-pitch_x, pitch_y = 3.54, 4.1
-spine = channel.span["bxp"][0] - 1.1
-array_x = spine + 3.5
-array = UnitArray(drawing, size, pitch_x, pitch_y, grid, array_x, channel_top + 11.0)
+array = UnitArray(drawing, size, pitch_x, pitch_y, grid, spines["bxp"][2] + 3.5, channel_top + 6.0)
 array.draw(units, channel)
-array.sheets(row_nets)
-spines = {"bxp": (1, spine, "XP", 1), "bxn": (4, spine - 6.0, "XN", -1)}
-for net, (row, x, top, side) in spines.items():
-    y = array.hop(row, -1, x)
+array.sheets()
+for net, (rows, side, spine, top) in spines.items():
+    y = array.spine(rows, side, spine)
     name, nodes, model, params = bridges[top]
     cell = drawing.pcell("cmim", {"w": params["w"], "l": params["l"]})
-    bridge(drawing, cell, channel, x, y, top, net, side)
+    bridge(drawing, cell, channel, spine, y, top, net, side)
 tie_x, tie_y = array.tie
 drawing.square("via4", tie_x, tie_y, 0.19)
 drawing.square("m4", tie_x, tie_y, 0.4)
