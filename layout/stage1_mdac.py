@@ -33,7 +33,7 @@ nets += sensitive
 
 # summing-node drops beside the array, each just left of its top-plate switch and over no other feed
 pitch = size + 1.85
-spines = {"XP": ([1, 4], -1, 0.0), "XN": ([2, 3], 1, 0.0 + 3.0 + 5 * pitch + size + 3.0)}
+spines = {"XP": ([1, 4], -1, 0.0), "XN": ([2, 3], 1, 3.0 + (len(grid[0]) + 1) * pitch + size + 3.0)}
 keepout = [(spine - 0.6, spine + 0.6) for rows, side, spine in spines.values()]
 switches = {device[0]: spines[device[1][0]][2] + 0.6 for device in transistors if device[1][0] in spines}
 

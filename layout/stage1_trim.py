@@ -39,7 +39,7 @@ nets += sensitive
 # bridges beside the array, each bottom-plate drop (1.6 from its spine) on its reset's drain feed
 drawing = Drawing("stage1_trim")
 pitch_x, pitch_y = 3.54, 4.1
-width = 10 * pitch_x + size
+width = (len(grid[0]) + 1) * pitch_x + size
 resets = {device[1][0]: device for device in transistors if device[1][0] in ("bxp", "bxn")}
 params = resets["bxp"][3]
 drain = drawing.bounds(drawing.pcell("nmos", {"w": params["w"], "l": params["l"], "ng": "1"}), "m1")[1].center().x
