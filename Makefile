@@ -5,7 +5,8 @@ JOBS ?= $(shell nproc)
 CONFIG = signoff/birsta.toml
 export TMPDIR ?= /tmp
 
-LAYOUT_CELLS = comparator stage1_ota
+LAYOUT_CELLS = comparator stage1_ota stage1_mdac stage1_trim
+IMAGE_CELLS = comparator stage1_ota
 
 .PHONY: all deps test reset logic layout extracted layout-images signoff function staircase dnl blocks plots clean
 
@@ -53,7 +54,7 @@ extracted: layout
 	done
 
 layout-images: layout
-	for cell in $(LAYOUT_CELLS); do $(KLAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds doc/img/$${cell}_layout.png || exit 1; done
+	for cell in $(IMAGE_CELLS); do $(KLAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds doc/img/$${cell}_layout.png || exit 1; done
 
 signoff: deps extracted
 	$(SIGNOFF) lock
@@ -62,6 +63,7 @@ signoff: deps extracted
 plots: deps
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) scripts/plot_ota_gain.py
+
 
 clean:
 	rm -rf build
