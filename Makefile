@@ -50,7 +50,7 @@ layout:
 extracted: layout
 	for cell in $(LAYOUT_CELLS); do \
 	  $(SIGNOFF) extract signoff/$$cell.toml $$cell && \
-	  $(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	  $(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice --schematic cells/$$cell.sp || exit 1; \
 	done
 
 layout-images: layout

@@ -4,6 +4,9 @@ Magic lists every finger of a multi-finger MOS as a device of its own, which mul
 transient evaluates (350 in place of 29 in the stage-1 OTA). Fingers with the same gate, bulk, model and
 length between the same two nets are one device with the summed width, ng equal to their count, and the
 summed junction areas and perimeters. Wiring capacitances and every other line pass through unchanged.
+
+With the cell's schematic given, a device whose model and nets match exactly one schematic device, and no
+other extracted device, takes that device's name, so that a testbench can reach it as in the schematic.
 """
 
 import argparse
@@ -101,15 +104,55 @@ def merge(text):
     return "\n".join(merged) + "\n"
 
 
+def signature(fields):
+    """Model and nets of a device line, drain and source unordered, or None for other lines."""
+    if len(fields) < 4 or fields[0][:1] not in "xX":
+        return None
+    if len(fields) >= 6 and fields[5] in MOS_MODELS:
+        return (fields[5], fields[2], fields[4], frozenset((fields[1], fields[3])))
+    if fields[3] == "cap_cmim":
+        return ("cap_cmim", fields[1], fields[2])
+    return None
+
+
+def schematic_names(merged, schematic):
+    """Rename devices that match exactly one device of the schematic and are matched by no other."""
+    wanted = {}
+    for line in joined_lines(schematic):
+        found = signature(line.split())
+        if found:
+            wanted.setdefault(found, []).append(line.split()[0])
+    lines = merged.splitlines()
+    found = {}
+    for index, line in enumerate(lines):
+        key = signature(line.split())
+        if key:
+            found.setdefault(key, []).append(index)
+    taken = {line.split()[0].lower() for line in lines if line[:1] in "xX"}
+    for key, indices in found.items():
+        names = wanted.get(key, [])
+        if len(indices) == 1 and len(names) == 1 and names[0].lower() not in taken:
+            fields = lines[indices[0]].split()
+            taken.discard(fields[0].lower())
+            taken.add(names[0].lower())
+            lines[indices[0]] = " ".join([names[0]] + fields[1:])
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("source", type=Path)
     parser.add_argument("target", type=Path)
+    parser.add_argument("--schematic", type=Path, help="the cell's SPICE file, whose device names are taken over")
     arguments = parser.parse_args(argv)
     if not arguments.source.is_file():
         raise SystemExit(f"merge_fingers: {arguments.source}: file not found")
     try:
         text = merge(arguments.source.read_text())
+        if arguments.schematic:
+            if not arguments.schematic.is_file():
+                raise SystemExit(f"merge_fingers: {arguments.schematic}: file not found")
+            text = schematic_names(text, arguments.schematic.read_text())
     except NetlistError as error:
         raise SystemExit(f"merge_fingers: {arguments.source}: {error}")
     if ".subckt" not in text.lower() or ".ends" not in text.lower():
