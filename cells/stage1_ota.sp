@@ -8,22 +8,23 @@ xtail tail VBP VDD VDD sg13_lv_pmos w=240u l=0.5u ng=48
 xinp foldn INP tail tail sg13_lv_pmos w=20u l=0.18u ng=8
 xinn foldp INN tail tail sg13_lv_pmos w=20u l=0.18u ng=8
 
-* nmos sinks, 180 uA each, nine bias units
+* nmos sinks, 240 uA each, twelve bias units
 * l=4u because the sink conductance sets most of the gain
-xsinkp foldp VBN VSS VSS sg13_lv_nmos w=225u l=4u ng=45
-xsinkn foldn VBN VSS VSS sg13_lv_nmos w=225u l=4u ng=45
+* each sink carries the whole tail, so a full-scale step never cuts a cascode off
+xsinkp foldp VBN VSS VSS sg13_lv_nmos w=300u l=4u ng=60
+xsinkn foldn VBN VSS VSS sg13_lv_nmos w=300u l=4u ng=60
 
-* nmos cascodes, 60 uA each, at the density of the bias cascode
-xcasnp OUTP VBNC foldp VSS sg13_lv_nmos w=22.5u l=1u ng=6
-xcasnn OUTN VBNC foldn VSS sg13_lv_nmos w=22.5u l=1u ng=6
+* nmos cascodes, 120 uA each, at the density of the bias cascode
+xcasnp OUTP VBNC foldp VSS sg13_lv_nmos w=45u l=1u ng=12
+xcasnn OUTN VBNC foldn VSS sg13_lv_nmos w=45u l=1u ng=12
 
-* pmos cascodes, 60 uA each
-xcaspp OUTP VBPC topp VDD sg13_lv_pmos w=60u l=1u ng=12
-xcaspn OUTN VBPC topn VDD sg13_lv_pmos w=60u l=1u ng=12
+* pmos cascodes, 120 uA each
+xcaspp OUTP VBPC topp VDD sg13_lv_pmos w=120u l=1u ng=24
+xcaspn OUTN VBPC topn VDD sg13_lv_pmos w=120u l=1u ng=24
 
-* pmos sources on the cmfb node, three bias units each
-xsrcp topp cmc VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12
-xsrcn topn cmc VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12
+* pmos sources on the cmfb node, six bias units each
+xsrcp topp cmc VDD VDD sg13_lv_pmos w=120u l=0.5u ng=24
+xsrcn topn cmc VDD VDD sg13_lv_pmos w=120u l=0.5u ng=24
 
 * cmfb sense capacitors, 60 fF each
 xccp cmc OUTP cap_cmim w=6.3u l=6.3u
