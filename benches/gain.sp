@@ -21,12 +21,16 @@ rpd spd pd 100
 xbias ibias pd vbp vbpc vbnc vbn vdd 0 bias
 
 * two-phase clock with 1 ns gaps and early phases 0.45 ns ahead, 100 ps edges
-vp1 sp1 0 pulse(0 {vdd} 0.45n 0.1n 0.1n 23.9n 50n)
-vp1b sp1b 0 pulse({vdd} 0 0.45n 0.1n 0.1n 23.9n 50n)
-vp1e sp1e 0 pulse(0 {vdd} 0.45n 0.1n 0.1n 23.45n 50n)
-vp2 sp2 0 pulse(0 {vdd} 25.45n 0.1n 0.1n 23.9n 50n)
-vp2b sp2b 0 pulse({vdd} 0 25.45n 0.1n 0.1n 23.9n 50n)
-vp2e sp2e 0 pulse(0 {vdd} 25.45n 0.1n 0.1n 23.45n 50n)
+* twenty-one normal periods, then a 250 ns amplify phase from the series sources
+vp1 sp1 xp1 pulse(0 {vdd} 0.45n 0.1n 0.1n 23.9n 50n 21)
+vp1b sp1b xp1b pulse({vdd} 0 0.45n 0.1n 0.1n 23.9n 50n 21)
+vp1e sp1e xp1e pulse(0 {vdd} 0.45n 0.1n 0.1n 23.45n 50n 21)
+vp1l xp1 0 pulse(0 {vdd} 1050.45n 0.1n 0.1n 249.9n 1u 1)
+vp1bl xp1b 0 pulse(0 {-vdd} 1050.45n 0.1n 0.1n 249.9n 1u 1)
+vp1el xp1e 0 pulse(0 {vdd} 1050.45n 0.1n 0.1n 249.45n 1u 1)
+vp2 sp2 0 pulse(0 {vdd} 25.45n 0.1n 0.1n 23.9n 50n 21)
+vp2b sp2b 0 pulse({vdd} 0 25.45n 0.1n 0.1n 23.9n 50n 21)
+vp2e sp2e 0 pulse(0 {vdd} 25.45n 0.1n 0.1n 23.45n 50n 21)
 rp1 sp1 p1 100
 rp1b sp1b p1b 100
 rp1e sp1e p1e 100
@@ -34,9 +38,11 @@ rp2 sp2 p2 100
 rp2b sp2b p2b 100
 rp2e sp2e p2e 100
 
-* decision: middle reference for twenty amplify phases, then the upper one once
-vmid smid 0 pulse(0 {vdd} 0.45n 0.1n 0.1n 23.9n 50n 20)
-vmidb smidb 0 pulse({vdd} 0 0.45n 0.1n 0.1n 23.9n 50n 20)
+* decision: middle reference for twenty amplify phases, the upper one once, then the middle one for the long phase
+vmid smid xmid pulse(0 {vdd} 0.45n 0.1n 0.1n 23.9n 50n 20)
+vmidb smidb xmidb pulse({vdd} 0 0.45n 0.1n 0.1n 23.9n 50n 20)
+vmidl xmid 0 pulse(0 {vdd} 1050.45n 0.1n 0.1n 249.9n 1u 1)
+vmidbl xmidb 0 pulse(0 {-vdd} 1050.45n 0.1n 0.1n 249.9n 1u 1)
 vup sup 0 pulse(0 {vdd} 1000.45n 0.1n 0.1n 23.9n 50n 1)
 vupb supb 0 pulse({vdd} 0 1000.45n 0.1n 0.1n 23.9n 50n 1)
 rmid smid mid 100
@@ -45,9 +51,9 @@ rup sup up 100
 rupb supb upb 100
 
 * input steps once a period, away from the sampling phase
-* zero for ten periods, then +-50, +-100, +-175 and +-250 mV, then 125 mV twice
-vinp sinp 0 pwl(0n 0.6000 504.9n 0.6000 505n 0.6250 554.9n 0.6250 555n 0.5750 604.9n 0.5750 605n 0.6500 654.9n 0.6500 655n 0.5500 704.9n 0.5500 705n 0.6875 754.9n 0.6875 755n 0.5125 804.9n 0.5125 805n 0.7250 854.9n 0.7250 855n 0.4750 904.9n 0.4750 905n 0.6625)
-vinn sinn 0 pwl(0n 0.6000 504.9n 0.6000 505n 0.5750 554.9n 0.5750 555n 0.6250 604.9n 0.6250 605n 0.5500 654.9n 0.5500 655n 0.6500 704.9n 0.6500 705n 0.5125 754.9n 0.5125 755n 0.6875 804.9n 0.6875 805n 0.4750 854.9n 0.4750 855n 0.7250 904.9n 0.7250 905n 0.5375)
+* zero for ten periods, then +-50, +-100, +-175 and +-250 mV, then 125 mV twice, then 250 mV for the long phase
+vinp sinp 0 pwl(0n 0.6000 504.9n 0.6000 505n 0.6250 554.9n 0.6250 555n 0.5750 604.9n 0.5750 605n 0.6500 654.9n 0.6500 655n 0.5500 704.9n 0.5500 705n 0.6875 754.9n 0.6875 755n 0.5125 804.9n 0.5125 805n 0.7250 854.9n 0.7250 855n 0.4750 904.9n 0.4750 905n 0.6625 1004.9n 0.6625 1005n 0.7250)
+vinn sinn 0 pwl(0n 0.6000 504.9n 0.6000 505n 0.5750 554.9n 0.5750 555n 0.6250 604.9n 0.6250 605n 0.5500 654.9n 0.5500 655n 0.6500 704.9n 0.6500 705n 0.5125 754.9n 0.5125 755n 0.6875 804.9n 0.6875 805n 0.4750 854.9n 0.4750 855n 0.7250 904.9n 0.7250 905n 0.5375 1004.9n 0.5375 1005n 0.4750)
 rinp sinp vinp 100
 rinn sinn vinn 100
 
@@ -70,7 +76,7 @@ rlon lon vcm 10k
 
 .control
 save v(outp) v(outn) v(vrefp) v(vrefn)
-tran 0.5n 1025n
+tran 0.5n 1300n
 let vod = v(outp) - v(outn)
 
 * residue at the end of each amplify phase, before the load's early phase opens its top plates
@@ -87,6 +93,10 @@ meas tran rmid find vod at=973.6n
 meas tran rup find vod at=1023.6n
 meas tran vref find v(vrefp) at=1024.2n
 meas tran vrefn find v(vrefn) at=1024.2n
+
+* the same 250 mV input read at the load's sampling instant and at the end of the long phase
+meas tran rshort find vod at=1073.6n
+meas tran rlong find vod at=1298.6n
 
 * gain from the zero-input residue, so offset drops out
 let vin = vector(8)
@@ -122,10 +132,16 @@ let inner[4] = err[4]
 let inner[5] = err[5]
 let errinner = vecmax(inner)
 let outmax = vecmax(abs(res))
+let settle = 100*abs(rshort - rlong)/(2*vin[6])
+let errlong = 100*abs((rlong - r0)/(2*vin[6]) - 1)
+let err250 = err[6]
 echo "error_pct = $&errmax"
 echo "error_175_pct = $&errinner"
 echo "step_error_pct = $&steperr"
 echo "offset_mv = $&offset"
 echo "residue_max_v = $&outmax"
+echo "settling_pct = $&settle"
+echo "error_250_settled_pct = $&errlong"
+echo "error_250_pct = $&err250"
 .endc
 .end

@@ -1,4 +1,5 @@
-back-end stage in amplify-phase feedback, phase margins of the differential and common-mode loops
+back-end stage in amplify-phase feedback, phase margins of the differential and common-mode loops at its heaviest and lightest load
+.include levels/flash.sp
 
 * supplies, references and bias from the bench
 vdd vdd 0 {vdd}
@@ -35,37 +36,67 @@ rp2 sp2 p2 100
 rp2b sp2b p2b 100
 rp2e sp2e p2e 100
 
+* comparator clock of the load, low while the stage under test amplifies
+vck sck 0 dc 0 pulse(0 {vdd} 24.55n 0.1n 0.1n 25.8n 50n)
+rck sck ck 100
+
+* ladder taps for the comparators
+vt2 t2 0 0.475
+vt3 t3 0 0.5375
+vt4 t4 0 0.6
+vt5 t5 0 0.6625
+vt6 t6 0 0.725
+
 * 10 mV differential input through 100 ohm
 vinp sinp 0 0.605
 vinn sinn 0 0.595
 rinp sinp vinp 100
 rinn sinn vinn 100
 
-* stage under test, samples on p2 and amplifies on p1 with the middle reference
+* heavy load: the stage under test drives the next stage in its sampling phase, with its comparators
 xmdac vinp vinn xp xn outp outn vrefp vrefn vcm vcmi p2 p2b p2e p1 p1b 0 vdd p1 p1b 0 vdd vdd 0 backend_mdac
 xota xn xp op on vcm p2 p2b p1 p1b vbp vbpc vbnc vbn pd vdd 0 backend_ota
 xwxp xp 0 cparasitic c=5f
 xwxn xn 0 cparasitic c=5f
 xwop outp 0 cparasitic c=10f
 xwon outn 0 cparasitic c=10f
-
-* next stage in its sampling phase
 xload outp outn lxp lxn lop lon vrefp vrefn vcm vcmi p1 p1b p1e p2 p2b 0 vdd p2 p2b 0 vdd vdd 0 backend_mdac
 rlop lop vcm 10k
 rlon lon vcm 10k
+xlch outp outn t5 t3 ck lch lchb vdd 0 comparator
+xlcl outp outn t3 t5 ck lcl lclb vdd 0 comparator
+
+* light load: stage 6 drives the flash and its MDAC-sized dummy load
+xmdacs vinp vinn sxp sxn soutp soutn vrefp vrefn vcm vcmi p2 p2b p2e p1 p1b 0 vdd p1 p1b 0 vdd vdd 0 backend_mdac
+xotas sxn sxp sop son vcm p2 p2b p1 p1b vbp vbpc vbnc vbn pd vdd 0 backend_ota
+xwsxp sxp 0 cparasitic c=5f
+xwsxn sxn 0 cparasitic c=5f
+xwsop soutp 0 cparasitic c=10f
+xwson soutn 0 cparasitic c=10f
+xflash soutp soutn t2 t4 t6 ck fh fm fl vdd 0 flash
+xdlp soutp 0 cap_cmim w=11.5u l=11.5u
+xdln soutn 0 cap_cmim w=11.5u l=11.5u
 
 * differential-loop probes at the OTA outputs
 vtp op outp dc 0 ac 0
 itp 0 op dc 0 ac 0
 vtn on outn dc 0 ac 0
 itn 0 on dc 0 ac 0
+vstp sop soutp dc 0 ac 0
+istp 0 sop dc 0 ac 0
+vstn son soutn dc 0 ac 0
+istn 0 son dc 0 ac 0
 
-* common-mode-loop probe between the sense capacitors and the cmfb node
+* common-mode-loop probes between the sense capacitors and the cmfb node
 * each sense capacitor's series resistor is opened after the transient, which leaves this path alone
 rcs1 xota.xccp.1 cms 1m
 rcs2 xota.xccn.1 cms 1m
 vtc cms xota.cmc dc 0 ac 0
 itc 0 cms dc 0 ac 0
+rscs1 xotas.xccp.1 scms 1m
+rscs2 xotas.xccn.1 scms 1m
+vstc scms xotas.cmc dc 0 ac 0
+istc 0 scms dc 0 ac 0
 
 * dc-only holds of the capacitor charges, opened during the transient
 * at dc they close both loops with the charge the transient left on cf and cc
@@ -80,11 +111,25 @@ vhp hp2 xp dc 0
 rhn outn hn1 1g
 lhn hn1 hn2 1e6
 vhn hn2 xn dc 0
+bsav socm 0 v = (v(sop) + v(son))/2
+rshcm socm shcm1 1g
+lshcm shcm1 shcm2 1e6
+vshcm shcm2 xotas.cmc dc 0
+rshp soutp shp1 1g
+lshp shp1 shp2 1e6
+vshp shp2 sxp dc 0
+rshn soutn shn1 1g
+lshn shn1 shn2 1e6
+vshn shn2 sxn dc 0
 
 .nodeset v(vbn)=0.33 v(vbnc)=0.59 v(vbp)=0.74 v(vbpc)=0.49 v(xota.cmc)=0.74 v(op)=0.6 v(on)=0.6 v(xp)=0.35 v(xn)=0.35
+.nodeset v(xotas.cmc)=0.74 v(sop)=0.6 v(son)=0.6 v(sxp)=0.35 v(sxn)=0.35
 
 .control
+* margins of both loads, kept in the constant plot across the analyses
+let margins = vector(4)
 save v(outp) v(outn) v(op) v(on) v(xp) v(xn) v(xota.cmc) v(cms) v(vdd) v(xota.tail) i(vtp) i(vtc)
+save v(soutp) v(soutn) v(sop) v(son) v(sxp) v(sxn) v(xotas.cmc) v(scms) i(vstp) i(vstc)
 tran 0.5n 1.5u
 
 * charges at the end of the last amplify phase
@@ -93,12 +138,22 @@ meas tran von find v(on) at=1.474u
 meas tran vxp find v(xp) at=1.474u
 meas tran vxn find v(xn) at=1.474u
 meas tran vcmc find v(xota.cmc) at=1.474u
+meas tran svop find v(sop) at=1.474u
+meas tran svon find v(son) at=1.474u
+meas tran svxp find v(sxp) at=1.474u
+meas tran svxn find v(sxn) at=1.474u
+meas tran svcmc find v(xotas.cmc) at=1.474u
 let vod = v(outp) - v(outn)
 meas tran vfinal find vod at=1.474u
 meas tran vpeak max vod from=1.4505u to=1.4744u
 let overshoot = 100*(vpeak - vfinal)/vfinal
+let svod = v(soutp) - v(soutn)
+meas tran svfinal find svod at=1.474u
+meas tran svpeak max svod from=1.4505u to=1.4744u
+let sovershoot = 100*(svpeak - svfinal)/svfinal
 let outcm_tran = (vop + von)/2
 set overshoot = "$&overshoot"
+set sovershoot = "$&sovershoot"
 set outcm_tran = "$&outcm_tran"
 
 * hold the charges and open the sense capacitors' series resistors
@@ -113,16 +168,29 @@ alter vhp dc = hp
 alter vhn dc = hn
 alter r.xota.xccp.r1 = 1e12
 alter r.xota.xccn.r1 = 1e12
+let shcm = (svop + svon)/2 - svcmc
+let shp = svop - svxp
+let shn = svon - svxn
+alter rshcm = 1
+alter rshp = 1
+alter rshn = 1
+alter vshcm dc = shcm
+alter vshp dc = shp
+alter vshn dc = shn
+alter r.xotas.xccp.r1 = 1e12
+alter r.xotas.xccn.r1 = 1e12
 
 op
 let outcm = (v(op) + v(on))/2
-let cmbad = abs(outcm - 0.6) gt 0.02
+let soutcm = (v(sop) + v(son))/2
+let cmbad = (abs(outcm - 0.6) gt 0.02) or (abs(soutcm - 0.6) gt 0.02)
 set cmbad = "$&cmbad"
 let tailvds = v(vdd) - v(xota.tail)
 set outcm = "$&outcm"
+set soutcm = "$&soutcm"
 set tailvds = "$&tailvds"
 
-* differential loop, voltage then current injection
+* heavy load, differential loop, voltage then current injection
 alter @vtp[acmag] = 1
 alter @vtn[acmag] = 1
 alter @vtn[acphase] = 180
@@ -150,40 +218,113 @@ while pmdm le -180
 end
 let t0dm = db(magdm[0])
 set pmdm = "$&pmdm"
+let const.margins[0] = pmdm
 set ugfdm = "$&ugf_dm"
 set t0dm = "$&t0dm"
 
-* common-mode loop, voltage then current injection
+* heavy load, common-mode loop
 alter @vtc[acmag] = 1
 ac dec 40 1k 10g
 alter @vtc[acmag] = 0
 alter @itc[acmag] = 1
 ac dec 40 1k 10g
+alter @itc[acmag] = 0
 let tcm = -1/(1-1/(2*(ac3.i(vtc)*v(cms)-ac3.v(cms)*i(vtc))+ac3.v(cms)+i(vtc)))
 let magcm = abs(tcm)
 let phcm = 180/pi*cph(tcm)
 meas ac ugf_cm when magcm=1 fall=1
 meas ac phu_cm find phcm when magcm=1 fall=1
-
 let pmcm = 180 + phu_cm
-* cph unwraps from the first frequency, so bring the margin back into (-180, 180]
 while pmcm gt 180
   let pmcm = pmcm - 360
 end
 while pmcm le -180
   let pmcm = pmcm + 360
 end
+set pmcm = "$&pmcm"
+let const.margins[1] = pmcm
+set ugfcm = "$&ugf_cm"
+
+* light load, differential loop
+alter @vstp[acmag] = 1
+alter @vstn[acmag] = 1
+alter @vstn[acphase] = 180
+ac dec 40 1k 10g
+alter @vstp[acmag] = 0
+alter @vstn[acmag] = 0
+alter @istp[acmag] = 1
+alter @istn[acmag] = 1
+alter @istn[acphase] = 180
+ac dec 40 1k 10g
+alter @istp[acmag] = 0
+alter @istn[acmag] = 0
+let stdm = -1/(1-1/(2*(ac5.i(vstp)*v(sop)-ac5.v(sop)*i(vstp))+ac5.v(sop)+i(vstp)))
+let smagdm = abs(stdm)
+let sphdm = 180/pi*cph(stdm)
+meas ac sugf_dm when smagdm=1 fall=1
+meas ac sphu_dm find sphdm when smagdm=1 fall=1
+let spmdm = 180 + sphu_dm
+while spmdm gt 180
+  let spmdm = spmdm - 360
+end
+while spmdm le -180
+  let spmdm = spmdm + 360
+end
+set spmdm = "$&spmdm"
+let const.margins[2] = spmdm
+set sugfdm = "$&sugf_dm"
+
+* light load, common-mode loop
+alter @vstc[acmag] = 1
+ac dec 40 1k 10g
+alter @vstc[acmag] = 0
+alter @istc[acmag] = 1
+ac dec 40 1k 10g
+let stcm = -1/(1-1/(2*(ac7.i(vstc)*v(scms)-ac7.v(scms)*i(vstc))+ac7.v(scms)+i(vstc)))
+let smagcm = abs(stcm)
+let sphcm = 180/pi*cph(stcm)
+meas ac sugf_cm when smagcm=1 fall=1
+meas ac sphu_cm find sphcm when smagcm=1 fall=1
+let spmcm = 180 + sphu_cm
+while spmcm gt 180
+  let spmcm = spmcm - 360
+end
+while spmcm le -180
+  let spmcm = spmcm + 360
+end
+set spmcm = "$&spmcm"
+let const.margins[3] = spmcm
+set sugfcm = "$&sugf_cm"
+
+* the rows take the worse load
+let worstdm = const.margins[0]
+if const.margins[2] lt worstdm
+  let worstdm = const.margins[2]
+end
+let worstcm = const.margins[1]
+if const.margins[3] lt worstcm
+  let worstcm = const.margins[3]
+end
+
 echo "out_cm_v = $outcm"
+echo "out_cm_light_v = $soutcm"
 echo "out_cm_tran_v = $outcm_tran"
 echo "tail_vds_v = $tailvds"
 echo "overshoot_pct = $overshoot"
+echo "overshoot_light_pct = $sovershoot"
 if $cmbad
-  echo "error: output common mode at the operating point is $outcm V, more than 20 mV from VCM"
+  echo "error: output common mode at the operating point is $outcm V (heavy load) and $soutcm V (light load), more than 20 mV from VCM"
 else
-  echo "pm_dm_deg = $pmdm"
-  echo "pm_cm_deg = $&pmcm"
+  echo "pm_dm_deg = $&worstdm"
+  echo "pm_cm_deg = $&worstcm"
+  echo "pm_dm_heavy_deg = $pmdm"
+  echo "pm_cm_heavy_deg = $pmcm"
+  echo "pm_dm_light_deg = $spmdm"
+  echo "pm_cm_light_deg = $spmcm"
   echo "ugf_dm_hz = $ugfdm"
-  echo "ugf_cm_hz = $&ugf_cm"
+  echo "ugf_cm_hz = $ugfcm"
+  echo "ugf_dm_light_hz = $sugfdm"
+  echo "ugf_cm_light_hz = $sugfcm"
   echo "loop_gain_dm_db = $t0dm"
 end
 .endc

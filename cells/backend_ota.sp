@@ -1,32 +1,33 @@
 .subckt backend_ota INP INN OUTP OUTN VCM PHS PHSB PHA PHAB VBP VBPC VBNC VBN PD VDD VSS
 
-* tail, 160 uA, eight bias units
-xtail tail VBP VDD VDD sg13_lv_pmos w=160u l=0.5u ng=32
+* tail, 80 uA, four bias units
+xtail tail VBP VDD VDD sg13_lv_pmos w=80u l=0.5u ng=16
 
-* input pair, 80 uA each, well tied to the tail for headroom
+* input pair, 40 uA each, well tied to the tail for headroom
 * l=0.25u for a third of the minimum-length drain conductance, input capacitance near 26 fF
 * a wider pair raises gm but loses as much again in feedback factor
 xinp foldn INP tail tail sg13_lv_pmos w=20u l=0.25u ng=4
 xinn foldp INN tail tail sg13_lv_pmos w=20u l=0.25u ng=4
 
-* nmos sinks, 100 uA each, five bias units
+* nmos sinks, 80 uA each, four bias units
 * l=4u because the sink conductance sets most of the gain
-xsinkp foldp VBN VSS VSS sg13_lv_nmos w=125u l=4u ng=25
-xsinkn foldn VBN VSS VSS sg13_lv_nmos w=125u l=4u ng=25
+* each sink carries the whole tail, so a full-scale step never cuts a cascode off
+xsinkp foldp VBN VSS VSS sg13_lv_nmos w=100u l=4u ng=20
+xsinkn foldn VBN VSS VSS sg13_lv_nmos w=100u l=4u ng=20
 
-* nmos cascodes, 20 uA each
-* l=2u lifts gm/gds from 22 to 27 at ss
-xcasnp OUTP VBNC foldp VSS sg13_lv_nmos w=16u l=2u ng=4
-xcasnn OUTN VBNC foldn VSS sg13_lv_nmos w=16u l=2u ng=4
+* nmos cascodes, 40 uA each
+* l=2u lifts gm/gds from 22 to 27 at ss, and the low density leaves the sinks more headroom
+xcasnp OUTP VBNC foldp VSS sg13_lv_nmos w=48u l=2u ng=12
+xcasnn OUTN VBNC foldn VSS sg13_lv_nmos w=48u l=2u ng=12
 
-* pmos cascodes, 20 uA each, at the density of the bias cascode
-xcaspp OUTP VBPC topp VDD sg13_lv_pmos w=20u l=1u ng=4
-xcaspn OUTN VBPC topn VDD sg13_lv_pmos w=20u l=1u ng=4
+* pmos cascodes, 40 uA each
+* l=2u because their conductance sets the gain at the upper output level
+xcaspp OUTP VBPC topp VDD sg13_lv_pmos w=80u l=2u ng=16
+xcaspn OUTN VBPC topn VDD sg13_lv_pmos w=80u l=2u ng=16
 
-* pmos sources on the cmfb node, one bias unit each
-* 20 uA in the output branch, because at 15 uA the output common mode drifts more than 20 mV over the corners
-xsrcp topp cmc VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4
-xsrcn topn cmc VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4
+* pmos sources on the cmfb node, two bias units each
+xsrcp topp cmc VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
+xsrcn topn cmc VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
 
 * cmfb sense capacitors, 30 fF each
 xccp cmc OUTP cap_cmim w=4.4u l=4.4u

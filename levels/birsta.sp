@@ -18,6 +18,10 @@ xs5 R4P R4N R5P R5N VREFP VREFN VCM VCMI T5 T3 P1 P1B P1E P2 P2B CK1 VBP VBPC VB
 xs6 R5P R5N R6P R6N VREFP VREFN VCM VCMI T5 T3 P2 P2B P2E P1 P1B CK2 VBP VBPC VBNC VBN PD D6H D6L VDD VSS backend_stage
 xfl R6P R6N T2 T4 T6 CK1 FH FM FL VDD VSS flash
 
+* stage-6 load the size of a back-end MDAC, because the flash comparators alone leave its OTA ringing
+xdlp R6P VSS cap_cmim w=11.5u l=11.5u
+xdln R6N VSS cap_cmim w=11.5u l=11.5u
+
 * on-chip decoupling of the bench references, 21 pF each
 xdrp1 VREFP VSS cap_cmim w=60u l=60u
 xdrp2 VREFP VSS cap_cmim w=60u l=60u
