@@ -4,10 +4,9 @@
 xtail tail VBP VDD VDD sg13_lv_pmos w=80u l=0.5u ng=16
 
 * input pair, 40 uA each, well tied to the tail for headroom
-* l=0.25u for a third of the minimum-length drain conductance, input capacitance near 26 fF
-* a wider pair raises gm but loses as much again in feedback factor
-xinp foldn INP tail tail sg13_lv_pmos w=20u l=0.25u ng=4
-xinn foldp INN tail tail sg13_lv_pmos w=20u l=0.25u ng=4
+* 14/0.18 um gave the lowest gain error of the sizes tried, because the pair's own capacitance lowers the feedback factor
+xinp foldn INP tail tail sg13_lv_pmos w=14u l=0.18u ng=4
+xinn foldp INN tail tail sg13_lv_pmos w=14u l=0.18u ng=4
 
 * nmos sinks, 80 uA each, four bias units
 * l=4u because the sink conductance sets most of the gain
@@ -16,9 +15,9 @@ xsinkp foldp VBN VSS VSS sg13_lv_nmos w=100u l=4u ng=20
 xsinkn foldn VBN VSS VSS sg13_lv_nmos w=100u l=4u ng=20
 
 * nmos cascodes, 40 uA each
-* l=2u lifts gm/gds from 22 to 27 at ss, and the low density leaves the sinks more headroom
-xcasnp OUTP VBNC foldp VSS sg13_lv_nmos w=48u l=2u ng=12
-xcasnn OUTN VBNC foldn VSS sg13_lv_nmos w=48u l=2u ng=12
+* l=2u lifts gm/gds from 22 to 27 at ss
+xcasnp OUTP VBNC foldp VSS sg13_lv_nmos w=32u l=2u ng=8
+xcasnn OUTN VBNC foldn VSS sg13_lv_nmos w=32u l=2u ng=8
 
 * pmos cascodes, 40 uA each
 * l=2u because their conductance sets the gain at the upper output level
