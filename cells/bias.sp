@@ -17,7 +17,7 @@ xrnc IBIAS VBNC VSS rppd w=0.5u l=4u b=0
 * units of 20 um (4 fingers) at l=0.5u, 1 uA/um, copied by every OTA tail and source
 xn1 nsnk VBN VSS VSS sg13_lv_nmos w=25u l=4u ng=5
 xn1c VBPC VBNC nsnk VSS sg13_lv_nmos w=7.5u l=1u ng=2
-* l=19u (about 0.2 V) keeps the PMOS cascodes saturated at the top of the residue at ss_cold, and moves the output common mode up by at most 10 mV
+* l=19u keeps the PMOS cascodes saturated at the top of the residue at ss_cold, and moves the output common mode up by about 7 mV
 xrp VBP VBPC VSS rppd w=0.5u l=19u b=0
 xp1c VBP VBPC pref VDD sg13_lv_pmos w=20u l=1u ng=4
 xp1 pref VBP VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4
