@@ -216,7 +216,10 @@ end
 while pmdm le -180
   let pmdm = pmdm + 360
 end
-let t0dm = db(magdm[0])
+* loop gain at 100 kHz, far above the corners of the node shunts and the 1 MH holds and a decade
+* below the dominant pole, so it reads the low-frequency loop gain that sets the gain error
+meas ac t100k find magdm at=100k
+let t0dm = db(t100k)
 set pmdm = "$&pmdm"
 let const.margins[0] = pmdm
 set ugfdm = "$&ugf_dm"
