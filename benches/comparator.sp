@@ -1,6 +1,6 @@
 sub-adc comparator thresholds of stage 1, a back-end stage and the flash, each driven as in the converter
 
-.param tstart=10n period=50n
+.param tstart=10n period=50n stage=1
 
 vdd vdd 0 {vdd}
 
@@ -38,43 +38,32 @@ rp2b p2b_src p2b 100
 rp2e p2e_src p2e 100
 rck1 ck1_src ck1 100
 
-* input levels, held by the search and ramped over 0.5 ns when they change
+* input level, held by the search and ramped over 0.5 ns when it changes
+vold level_old 0 0.125
+vnew level_new 0 0.125
 vswitch switch_ns 0 0
-vold1 level1_old 0 0.125
-vnew1 level1_new 0 0.125
-vold2 level2_old 0 0.125
-vnew2 level2_new 0 0.125
-vold3 level3_old 0 0.25
-vnew3 level3_new 0 0.25
-bramp ramp 0 v = min(max((time * 1e9 - v(switch_ns)) / 0.5, 0), 1)
-bd1 vd1 0 v = v(level1_old) + (v(level1_new) - v(level1_old)) * v(ramp)
-bd2 vd2 0 v = v(level2_old) + (v(level2_new) - v(level2_old)) * v(ramp)
-bd3 vd3 0 v = v(level3_old) + (v(level3_new) - v(level3_old)) * v(ramp)
-
-* the back-end and flash inputs are half the level, because the stage ahead doubles them
-binp vinp_src 0 v = 0.6 + v(vd1) / 2
-binn vinn_src 0 v = 0.6 - v(vd1) / 2
-bbackp back_src_p 0 v = 0.6 + v(vd2) / 4
-bbackn back_src_n 0 v = 0.6 - v(vd2) / 4
-bflashp flash_src_p 0 v = 0.6 + v(vd3) / 4
-bflashn flash_src_n 0 v = 0.6 - v(vd3) / 4
-rinp vinp_src vinp 100
-rinn vinn_src vinn 100
-rbackp back_src_p back_inp 100
-rbackn back_src_n back_inn 100
-rflashp flash_src_p flash_inp 100
-rflashn flash_src_n flash_inn 100
+blevel vd 0 v = v(level_old) + (v(level_new) - v(level_old)) * min(max((time * 1e9 - v(switch_ns)) / 0.5, 0), 1)
 
 xladder vrefp vrefn pd t1 t2 t3 t4 t5 t6 t7 vdd 0 ladder
 
-* stage 1, comparators at +-Vref/4 behind the force multiplexer and decision cell
-xhigh vinp vinn t5 t3 ck1 qh qhb vdd 0 comparator
-xlow vinp vinn t3 t5 ck1 ql qlb vdd 0 comparator
-xforce qh ql 0 0 0 forced_high forced_low vdd 0 stage1_force
-xdecision forced_high forced_low p2 up1 up1b mid1 mid1b dn1 dn1b d1h d1l vdd 0 decision
-xwup1 up1 0 cparasitic c=5f
-xwmid1 mid1 0 cparasitic c=5f
-xwdn1 dn1 0 cparasitic c=5f
+* the three cases are simulated one after the other, because together they took
+* half as long again as the three apart
+.if (stage == 1)
+
+* input through 100 ohm
+binp vinp_src 0 v = 0.6 + v(vd) / 2
+binn vinn_src 0 v = 0.6 - v(vd) / 2
+rinp vinp_src vinp 100
+rinn vinn_src vinn 100
+
+* stage-1 comparators at +-Vref/4 behind the force multiplexer and decision cell
+xhigh vinp vinn t5 t3 ck1 q0 q0b vdd 0 comparator
+xlow vinp vinn t3 t5 ck1 q1 q1b vdd 0 comparator
+xforce q0 q1 0 0 0 forced_high forced_low vdd 0 stage1_force
+xdecision forced_high forced_low p2 up upb mid midb dn dnb dh dl vdd 0 decision
+xwup up 0 cparasitic c=5f
+xwmid mid 0 cparasitic c=5f
+xwdn dn 0 cparasitic c=5f
 
 * stage-1 mdac as the input load, amplify side tied off
 xmdac vinp vinn xp xn vcm vcm vrefp vrefn vcm vcmi p1 p1b p1e 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 stage1_mdac
@@ -83,123 +72,153 @@ xotan xn vcmi cap_cmim w=5.7u l=5.7u
 xwip vinp 0 cparasitic c=20f
 xwin vinn 0 cparasitic c=20f
 
+* reference gates of the comparators not in this case, estimated
+xtap2 t2 0 cparasitic c=20f
+xtap3 t3 0 cparasitic c=200f
+xtap4 t4 0 cparasitic c=40f
+xtap5 t5 0 cparasitic c=200f
+xtap6 t6 0 cparasitic c=20f
+
+.else
+
+* half the level through 100 ohm, because the stage ahead doubles it
+binp vinp_src 0 v = 0.6 + v(vd) / 4
+binn vinn_src 0 v = 0.6 - v(vd) / 4
+rinp vinp_src vinp 100
+rinn vinn_src vinn 100
+
 * back-end stage amplifying on p1 with the middle reference
-xbmdac back_inp back_inn back_xp back_xn back_outp back_outn vrefp vrefn vcm vcmi p2 p2b p2e p1 p1b 0 vdd p1 p1b 0 vdd vdd 0 backend_mdac
-xbota back_xn back_xp back_outp back_outn vcm p2 p2b p1 p1b vbp vbpc vbnc vbn pd vdd 0 backend_ota
-xwbxp back_xp 0 cparasitic c=3f
-xwbxn back_xn 0 cparasitic c=3f
-xwbop back_outp 0 cparasitic c=10f
-xwbon back_outn 0 cparasitic c=10f
-
-* next back-end stage sampling on p1, its comparators at +-Vref/4 and decision cell
-* the mdac's outputs go to VCM through 10 kohm in place of its own OTA, which does not load the sample
-xnmdac back_outp back_outn next_xp next_xn next_outp next_outn vrefp vrefn vcm vcmi p1 p1b p1e p2 p2b up2 up2b mid2 mid2b dn2 dn2b vdd 0 backend_mdac
-rnop next_outp vcm 10k
-rnon next_outn vcm 10k
-xbhigh back_outp back_outn t5 t3 ck1 bh bhb vdd 0 comparator
-xblow back_outp back_outn t3 t5 ck1 bl blb vdd 0 comparator
-xbdecision bh bl p2 up2 up2b mid2 mid2b dn2 dn2b d2h d2l vdd 0 decision
-xwnxp next_xp 0 cparasitic c=3f
-xwnxn next_xn 0 cparasitic c=3f
-xwup2 up2 0 cparasitic c=3f
-xwmid2 mid2 0 cparasitic c=3f
-xwdn2 dn2 0 cparasitic c=3f
-
-* stage 6 amplifying on p1 with the middle reference, loaded by the flash only
-xfmdac flash_inp flash_inn flash_xp flash_xn r6p r6n vrefp vrefn vcm vcmi p2 p2b p2e p1 p1b 0 vdd p1 p1b 0 vdd vdd 0 backend_mdac
-xfota flash_xn flash_xp r6p r6n vcm p2 p2b p1 p1b vbp vbpc vbnc vbn pd vdd 0 backend_ota
-xwfxp flash_xp 0 cparasitic c=3f
-xwfxn flash_xn 0 cparasitic c=3f
-xwfop r6p 0 cparasitic c=10f
-xwfon r6n 0 cparasitic c=10f
-
-* flash at -Vref/2, 0 and +Vref/2, outputs loaded by the logic inputs, estimated
-xfhigh r6p r6n t6 t2 ck1 fh fhb vdd 0 comparator
-xfmid r6p r6n t4 t4 ck1 fm fmb vdd 0 comparator
-xflow r6p r6n t2 t6 ck1 fl flb vdd 0 comparator
-xwfh fh 0 cparasitic c=5f
-xwfm fm 0 cparasitic c=5f
-xwfl fl 0 cparasitic c=5f
-
-* reference gates of the eight back-end comparators not in this bench, estimated
-xtap3 t3 0 cparasitic c=160f
-xtap5 t5 0 cparasitic c=160f
-
-* a 10 Gohm shunt on every node lets the operating point converge at ss_cold
-.option rshunt=1e10
+xmdac vinp vinn xp xn outp outn vrefp vrefn vcm vcmi p2 p2b p2e p1 p1b 0 vdd p1 p1b 0 vdd vdd 0 backend_mdac
+xota xn xp outp outn vcm p2 p2b p1 p1b vbp vbpc vbnc vbn pd vdd 0 backend_ota
+xwxp xp 0 cparasitic c=3f
+xwxn xn 0 cparasitic c=3f
+xwop outp 0 cparasitic c=10f
+xwon outn 0 cparasitic c=10f
 
 * cmfb charge at the start
 * the op leaves the cmfb capacitors without a dc path, and the output common mode then settles by about
 * a quarter a period, so each cmfb node is held at op to VBP plus 20 mV through 1 MH, which carries no
 * current in the transient. VBP plus 20 mV is the steady sense level within 15 mV at tt, ss_cold and ff.
 vhold cmfb_start vbp 0.02
-lbackcmc xbota.cmc cmfb_start 1e6
-lflashcmc xfota.cmc cmfb_start 1e6
-lbackrcp xbota.rcp vbp 1e6
-lbackrcn xbota.rcn vbp 1e6
-lflashrcp xfota.rcp vbp 1e6
-lflashrcn xfota.rcn vbp 1e6
-.nodeset v(vbn)=0.33 v(vbnc)=0.59 v(vbp)=0.74 v(vbpc)=0.49
-.ic v(back_outp)=0.6 v(back_outn)=0.6 v(xbota.rop)=0.6 v(xbota.ron)=0.6
-.ic v(r6p)=0.6 v(r6n)=0.6 v(xfota.rop)=0.6 v(xfota.ron)=0.6
+lholdcmc xota.cmc cmfb_start 1e6
+lholdrcp xota.rcp vbp 1e6
+lholdrcn xota.rcn vbp 1e6
+.ic v(outp)=0.6 v(outn)=0.6 v(xota.rop)=0.6 v(xota.ron)=0.6
 
-.save v(vdd) v(qh) v(ql) v(bh) v(bl) v(fh) v(fm) v(fl)
+.endif
+
+.if (stage == 2)
+
+* next back-end stage sampling on p1, its comparators at +-Vref/4 and decision cell
+* the mdac's outputs go to VCM through 10 kohm in place of its own OTA, which does not load the sample
+xnext outp outn next_xp next_xn next_outp next_outn vrefp vrefn vcm vcmi p1 p1b p1e p2 p2b up upb mid midb dn dnb vdd 0 backend_mdac
+rnextp next_outp vcm 10k
+rnextn next_outn vcm 10k
+xhigh outp outn t5 t3 ck1 q0 q0b vdd 0 comparator
+xlow outp outn t3 t5 ck1 q1 q1b vdd 0 comparator
+xdecision q0 q1 p2 up upb mid midb dn dnb dh dl vdd 0 decision
+xwnxp next_xp 0 cparasitic c=3f
+xwnxn next_xn 0 cparasitic c=3f
+xwup up 0 cparasitic c=3f
+xwmid mid 0 cparasitic c=3f
+xwdn dn 0 cparasitic c=3f
+
+* reference gates of the comparators not in this case, estimated
+xtap2 t2 0 cparasitic c=20f
+xtap3 t3 0 cparasitic c=200f
+xtap4 t4 0 cparasitic c=40f
+xtap5 t5 0 cparasitic c=200f
+xtap6 t6 0 cparasitic c=20f
+
+.endif
+
+.if (stage == 3)
+
+* flash at +Vref/2, 0 and -Vref/2 on stage 6, outputs loaded by the logic inputs, estimated
+xhigh outp outn t6 t2 ck1 q0 q0b vdd 0 comparator
+xmid outp outn t4 t4 ck1 q1 q1b vdd 0 comparator
+xlow outp outn t2 t6 ck1 q2 q2b vdd 0 comparator
+xwq0 q0 0 cparasitic c=5f
+xwq1 q1 0 cparasitic c=5f
+xwq2 q2 0 cparasitic c=5f
+.save v(q2)
+
+* reference gates of the twelve back-end comparators, estimated
+xtap3 t3 0 cparasitic c=240f
+xtap5 t5 0 cparasitic c=240f
+
+.endif
+
+* a 10 Gohm shunt on every node lets the operating point converge at ss_cold
+.option rshunt=1e10
+
+.nodeset v(vbn)=0.33 v(vbnc)=0.59 v(vbp)=0.74 v(vbpc)=0.49
+.save v(vdd) v(q0) v(q1)
 
 .control
 let period = 50n
 let t0 = 10n
 
-* comparators: stage-1 high and low, back-end high and low, flash high, middle and low
-* stage 1 and the back-end stage take turns within a pair, the flash in a triple, and the three cases run side by side
-* period 0 settles the ladder and the cmfb, then eight bisection steps per comparator
-* the levels change 32 ns into each period, after the latch and well ahead of the next sampling edge
-let nominal = vector(7) * 0
-let nominal[0] = 0.125
-let nominal[1] = -0.125
-let nominal[2] = 0.125
-let nominal[3] = -0.125
-let nominal[4] = 0.25
-let nominal[6] = -0.25
-let level = nominal
-let step = 0.064 + 0 * nominal
-let above = 0 * nominal
-let below = 0 * nominal
-let decision = 0 * nominal
-let periods = 24
-let old1 = level[0]
-let old2 = level[2]
-let old3 = level[4]
-let k = 0
-let tstop = t0 + 32n
-stop when time > $&tstop
-tran 5n 1.3u
-while k le periods
-  let last = length(time) - 1
-  let half = v(vdd)[last] / 2
-  let decision[0] = v(qh)[last] gt half
-  let decision[1] = v(ql)[last] gt half
-  let decision[2] = v(bh)[last] gt half
-  let decision[3] = v(bl)[last] gt half
-  let decision[4] = v(fh)[last] gt half
-  let decision[5] = v(fm)[last] gt half
-  let decision[6] = v(fl)[last] gt half
+* results of the three cases, in the order stage-1 high and low, back-end high and low, flash high, middle and low
+let nominal_all = vector(7) * 0
+let nominal_all[0] = 0.125
+let nominal_all[1] = -0.125
+let nominal_all[2] = 0.125
+let nominal_all[3] = -0.125
+let nominal_all[4] = 0.25
+let nominal_all[6] = -0.25
+let level_all = nominal_all
+let stuck_all = vector(7) * 0
 
-  * comparators whose level was applied one period ago
-  let turn2 = (k - 1) - 2 * floor((k - 1) / 2)
-  let turn3 = (k - 1) - 3 * floor((k - 1) / 3)
-  let active = 0 * nominal
-  if k ge 1
-    if k le 16
-      let index = turn2 + 2
-      let active[$&turn2] = 1
-      let active[$&index] = 1
-    end
-    let index = turn3 + 4
-    let active[$&index] = 1
+let stage = 1
+while stage le 3
+  if stage gt 1
+    alterparam stage = $&stage
+    reset
   end
+  let count = 2
+  let first = 2 * stage - 2
+  if stage eq 3
+    let count = 3
+  end
+  let level = vector(count) * 0
   let n = 0
-  while n lt 7
-    if active[n] gt 0.5
+  while n lt count
+    let index = first + n
+    let level[$&n] = nominal_all[index]
+    let n = n + 1
+  end
+  let nominal = level
+  let step = 0.064 + 0 * level
+  let above = 0 * level
+  let below = 0 * level
+  let decision = 0 * level
+
+  * the comparators take turns, eight bisection steps each, after period 0 has settled the ladder and the cmfb
+  * the level changes 32 ns into each period, after the latch and well ahead of the next sampling edge
+  let periods = 8 * count
+  let old = level[0]
+  alter vold dc = $&old
+  alter vnew dc = $&old
+  alter vswitch dc = 0
+  let stop_time = (periods + 1) * period + t0
+  let k = 0
+  delete all
+  let tstop = t0 + 32n
+  stop when time > $&tstop
+  tran 5n $&stop_time
+  while k le periods
+    let last = length(time) - 1
+    let half = v(vdd)[last] / 2
+    let decision[0] = v(q0)[last] gt half
+    let decision[1] = v(q1)[last] gt half
+    if count gt 2
+      let decision[2] = v(q2)[last] gt half
+    end
+
+    * the comparator whose level was applied one period ago
+    if k ge 1
+      let n = (k - 1) - count * floor((k - 1) / count)
       if decision[n] gt 0.5
         let level[$&n] = level[n] - step[n]
         let above[$&n] = 1
@@ -209,44 +228,39 @@ while k le periods
       end
       let step[$&n] = step[n] / 2
     end
-    let n = n + 1
+
+    * level for the next period
+    let n = k - count * floor(k / count)
+    let new = level[n]
+    let switch = time[last] * 1e9
+    alter vold dc = $&old
+    alter vnew dc = $&new
+    alter vswitch dc = $&switch
+    let old = new
+    let k = k + 1
+    if k le periods
+      delete all
+      let tstop = t0 + k * period + 32n
+      stop when time > $&tstop
+      resume
+    end
   end
 
-  * levels for the next period
-  let next2 = k - 2 * floor(k / 2)
-  let next3 = k - 3 * floor(k / 3)
-  if k ge 16
-    let next2 = 1
+  let n = 0
+  while n lt count
+    let index = first + n
+    let level_all[$&index] = level[n]
+    let stuck_all[$&index] = (above[n] lt 0.5) + (below[n] lt 0.5)
+    let n = n + 1
   end
-  let new1 = level[next2]
-  let new2 = level[next2 + 2]
-  let new3 = level[next3 + 4]
-  let switch = time[last] * 1e9
-  alter vold1 dc = $&old1
-  alter vold2 dc = $&old2
-  alter vold3 dc = $&old3
-  alter vnew1 dc = $&new1
-  alter vnew2 dc = $&new2
-  alter vnew3 dc = $&new3
-  alter vswitch dc = $&switch
-  let old1 = new1
-  let old2 = new2
-  let old3 = new3
-  let k = k + 1
-  if k le periods
-    delete all
-    let tstop = t0 + k * period + 32n
-    stop when time > $&tstop
-    resume
-  end
+  let stage = stage + 1
 end
 
 * thresholds
 * a comparator that never changed its decision has its threshold beyond 127.5 mV from nominal, so its case
 * and the worst figure are left out
-let threshold = level * 1000
-let error = abs(level - nominal) * 1000
-let stuck = (above lt 0.5) + (below lt 0.5)
+let threshold = level_all * 1000
+let error = abs(level_all - nominal_all) * 1000
 let stage1_high = threshold[0]
 let stage1_low = threshold[1]
 let backend_high = threshold[2]
@@ -261,9 +275,9 @@ echo "threshold_backend_low_mv = $&backend_low"
 echo "threshold_flash_high_mv = $&flash_high"
 echo "threshold_flash_mid_mv = $&flash_mid"
 echo "threshold_flash_low_mv = $&flash_low"
-let stage1_stuck = vecmax(stuck[0,1])
-let backend_stuck = vecmax(stuck[2,3])
-let flash_stuck = vecmax(stuck[4,6])
+let stage1_stuck = vecmax(stuck_all[0,1])
+let backend_stuck = vecmax(stuck_all[2,3])
+let flash_stuck = vecmax(stuck_all[4,6])
 let stage1_error = vecmax(error[0,1])
 let backend_error = vecmax(error[2,3])
 let flash_error = vecmax(error[4,6])
@@ -283,7 +297,7 @@ if flash_stuck gt 0.5
 else
   echo "flash_error_mv = $&flash_error"
 end
-if vecmax(stuck) lt 0.5
+if vecmax(stuck_all) lt 0.5
   echo "error_mv = $&worst"
 end
 .endc
