@@ -143,7 +143,7 @@ xwq1 q1 0 cparasitic c=5f
 xwq2 q2 0 cparasitic c=5f
 .save v(q2)
 
-* reference gates of the twelve back-end comparators, estimated
+* reference gates of the twelve stage comparators, estimated
 xtap3 t3 0 cparasitic c=240f
 xtap5 t5 0 cparasitic c=240f
 
