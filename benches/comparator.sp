@@ -98,7 +98,8 @@ xwon outn 0 cparasitic c=10f
 * cmfb charge at the start
 * the op leaves the cmfb capacitors without a dc path, and the output common mode then settles by about
 * a quarter a period, so each cmfb node is held at op to VBP plus 20 mV through 1 MH, which carries no
-* current in the transient. VBP plus 20 mV is the steady sense level within 15 mV at tt, ss_cold and ff.
+* current in the transient. The flash case then starts its output common mode 7 mV (ff), 20 mV (tt) and
+* 48 mV (ss_cold) from the steady state, which the first bisection steps are coarse enough to bear.
 vhold cmfb_start vbp 0.02
 lholdcmc xota.cmc cmfb_start 1e6
 lholdrcp xota.rcp vbp 1e6
