@@ -1,10 +1,10 @@
-stage-1 comparator thresholds through the input network
+sub-adc comparator thresholds of stage 1, a back-end stage and the flash, each driven as in the converter
 
-.param tstart=10n period=50n
+.param tstart=10n period=50n stage=1
 
 vdd vdd 0 {vdd}
 
-* references and common modes
+* references, common modes and bias
 vrefp vrefp_src 0 0.85
 rrefp vrefp_src vrefp 10
 vrefn vrefn_src 0 0.35
@@ -13,113 +13,294 @@ vcm vcm_src 0 0.6
 rcm vcm_src vcm 10
 vcmi vcmi_src 0 0.35
 rcmi vcmi_src vcmi 10
-
-* clock and power-down
-vclk clk_src 0 pulse(0 {vdd} {tstart} 100p 100p {period/2-100p} {period})
-rclk clk_src clk 100
-vpd pd_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+xdcm vcm 0 cap_cmim w=30u l=30u
+xdci vcmi 0 cap_cmim w=30u l=30u
+vib ibias_src 0 {vdd}
+iib ibias_src ibias 20u
+vpd pd_src 0 0
 rpd pd_src pd 100
+xbias ibias pd vbp vbpc vbnc vbn vdd 0 bias
+
+* clock phases from the bench in place of the clock generator, timed like it at tt
+* gap 1.0 ns, early phases fall 0.43 ns ahead, CK1 rises 0.05 ns after P1 falls and falls as P1 rises
+vp1 p1_src 0 pulse(0 {vdd} {tstart} 100p 100p 23.9n {period})
+vp1b p1b_src 0 pulse({vdd} 0 {tstart} 100p 100p 23.9n {period})
+vp1e p1e_src 0 pulse(0 {vdd} {tstart} 100p 100p 23.47n {period})
+vp2 p2_src 0 pulse(0 {vdd} {tstart + 25n} 100p 100p 23.9n {period})
+vp2b p2b_src 0 pulse({vdd} 0 {tstart + 25n} 100p 100p 23.9n {period})
+vp2e p2e_src 0 pulse(0 {vdd} {tstart + 25n} 100p 100p 23.47n {period})
+vck1 ck1_src 0 pulse(0 {vdd} {tstart + 24.05n} 100p 100p 25.9n {period})
+rp1 p1_src p1 100
+rp1b p1b_src p1b 100
+rp1e p1e_src p1e 100
+rp2 p2_src p2 100
+rp2b p2b_src p2b 100
+rp2e p2e_src p2e 100
+rck1 ck1_src ck1 100
 
 * input level, held by the search and ramped over 0.5 ns when it changes
 vold level_old 0 0.125
 vnew level_new 0 0.125
 vswitch switch_ns 0 0
 blevel vd 0 v = v(level_old) + (v(level_new) - v(level_old)) * min(max((time * 1e9 - v(switch_ns)) / 0.5, 0), 1)
+
+xladder vrefp vrefn pd t1 t2 t3 t4 t5 t6 t7 vdd 0 ladder
+
+* the three cases are simulated one after the other, because together they took
+* half as long again as the three apart
+.if (stage == 1)
+
+* input through 100 ohm
 binp vinp_src 0 v = 0.6 + v(vd) / 2
 binn vinn_src 0 v = 0.6 - v(vd) / 2
 rinp vinp_src vinp 100
 rinn vinn_src vinn 100
 
-xclock clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb ck1 ck2 vdd 0 clockgen
-xladder vrefp vrefn pd t1 t2 t3 t4 t5 t6 t7 vdd 0 ladder
-
-* comparators at +Vref/4 and -Vref/4
-xhigh vinp vinn t5 t3 ck1 qh qhb vdd 0 comparator
-xlow vinp vinn t3 t5 ck1 ql qlb vdd 0 comparator
-
-* decision gate inputs and wiring, estimated
-xloadh qh 0 cparasitic c=8f
-xloadl ql 0 cparasitic c=8f
+* stage-1 comparators at +-Vref/4 behind the force multiplexer and decision cell
+xhigh vinp vinn t5 t3 ck1 q0 q0b vdd 0 comparator
+xlow vinp vinn t3 t5 ck1 q1 q1b vdd 0 comparator
+xforce q0 q1 0 0 0 forced_high forced_low vdd 0 stage1_force
+xdecision forced_high forced_low p2 up upb mid midb dn dnb dh dl vdd 0 decision
+xwup up 0 cparasitic c=5f
+xwmid mid 0 cparasitic c=5f
+xwdn dn 0 cparasitic c=5f
 
 * stage-1 mdac as the input load, amplify side tied off
 xmdac vinp vinn xp xn vcm vcm vrefp vrefn vcm vcmi p1 p1b p1e 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 stage1_mdac
 xotap xp vcmi cap_cmim w=5.7u l=5.7u
 xotan xn vcmi cap_cmim w=5.7u l=5.7u
+xwip vinp 0 cparasitic c=20f
+xwin vinn 0 cparasitic c=20f
 
-* reference gates of the other comparators on the ladder, estimated
+* reference gates of the comparators not in this case, estimated
 xtap2 t2 0 cparasitic c=20f
 xtap3 t3 0 cparasitic c=200f
 xtap4 t4 0 cparasitic c=40f
 xtap5 t5 0 cparasitic c=200f
 xtap6 t6 0 cparasitic c=20f
 
+.else
+
+* half the level through 100 ohm, because the stage ahead doubles it
+binp vinp_src 0 v = 0.6 + v(vd) / 4
+binn vinn_src 0 v = 0.6 - v(vd) / 4
+rinp vinp_src vinp 100
+rinn vinn_src vinn 100
+
+* back-end stage amplifying on p1 with the middle reference
+xmdac vinp vinn xp xn outp outn vrefp vrefn vcm vcmi p2 p2b p2e p1 p1b 0 vdd p1 p1b 0 vdd vdd 0 backend_mdac
+xota xn xp outp outn vcm p2 p2b p1 p1b vbp vbpc vbnc vbn pd vdd 0 backend_ota
+xwxp xp 0 cparasitic c=3f
+xwxn xn 0 cparasitic c=3f
+xwop outp 0 cparasitic c=10f
+xwon outn 0 cparasitic c=10f
+
+* cmfb charge at the start
+* the op leaves the cmfb capacitors without a dc path, and the output common mode then settles by about
+* a quarter a period, so each cmfb node is held at op to VBP plus 20 mV through 1 MH, which carries no
+* current in the transient. The flash case then starts its output common mode 7 mV (ff), 20 mV (tt) and
+* 48 mV (ss_cold) from the steady state, which the first bisection steps are coarse enough to bear.
+vhold cmfb_start vbp 0.02
+lholdcmc xota.cmc cmfb_start 1e6
+lholdrcp xota.rcp vbp 1e6
+lholdrcn xota.rcn vbp 1e6
+.ic v(outp)=0.6 v(outn)=0.6 v(xota.rop)=0.6 v(xota.ron)=0.6
+
+.endif
+
+.if (stage == 2)
+
+* next back-end stage sampling on p1, its comparators at +-Vref/4 and decision cell
+* the mdac's outputs go to VCM through 10 kohm in place of its own OTA, which does not load the sample
+xnext outp outn next_xp next_xn next_outp next_outn vrefp vrefn vcm vcmi p1 p1b p1e p2 p2b up upb mid midb dn dnb vdd 0 backend_mdac
+rnextp next_outp vcm 10k
+rnextn next_outn vcm 10k
+xhigh outp outn t5 t3 ck1 q0 q0b vdd 0 comparator
+xlow outp outn t3 t5 ck1 q1 q1b vdd 0 comparator
+xdecision q0 q1 p2 up upb mid midb dn dnb dh dl vdd 0 decision
+xwnxp next_xp 0 cparasitic c=3f
+xwnxn next_xn 0 cparasitic c=3f
+xwup up 0 cparasitic c=3f
+xwmid mid 0 cparasitic c=3f
+xwdn dn 0 cparasitic c=3f
+
+* reference gates of the comparators not in this case, estimated
+xtap2 t2 0 cparasitic c=20f
+xtap3 t3 0 cparasitic c=200f
+xtap4 t4 0 cparasitic c=40f
+xtap5 t5 0 cparasitic c=200f
+xtap6 t6 0 cparasitic c=20f
+
+.endif
+
+.if (stage == 3)
+
+* flash at +Vref/2, 0 and -Vref/2 on stage 6, outputs loaded by the logic inputs, estimated
+xhigh outp outn t6 t2 ck1 q0 q0b vdd 0 comparator
+xmid outp outn t4 t4 ck1 q1 q1b vdd 0 comparator
+xlow outp outn t2 t6 ck1 q2 q2b vdd 0 comparator
+xwq0 q0 0 cparasitic c=5f
+xwq1 q1 0 cparasitic c=5f
+xwq2 q2 0 cparasitic c=5f
+.save v(q2)
+
+* reference gates of the twelve stage comparators, estimated
+xtap3 t3 0 cparasitic c=240f
+xtap5 t5 0 cparasitic c=240f
+
+.endif
+
 * a 10 Gohm shunt on every node lets the operating point converge at ss_cold
 .option rshunt=1e10
 
-.save v(vdd) v(qh) v(ql)
+.nodeset v(vbn)=0.33 v(vbnc)=0.59 v(vbp)=0.74 v(vbpc)=0.49
+.save v(vdd) v(q0) v(q1)
 
 .control
 let period = 50n
 let t0 = 10n
 
-* the input steps 45 ns into each period, while P2 holds the comparators
-* period 0 settles the ladder, then the two comparators take turns, eight bisection steps each
-let level_high = 0.125
-let level_low = -0.125
-let step_high = 0.064
-let step_low = 0.064
-let level = level_high
-let k = 0
-let tstop = t0 + 45n
-stop when time > $&tstop
-tran 1n 870n
-while k lt 17
-  let last = length(time) - 1
-  let half = v(vdd)[last] / 2
-  if k gt 0
-    if k - 2 * floor(k / 2) eq 1
-      if v(qh)[last] gt half
-        let level_high = level_high - step_high
-      else
-        let level_high = level_high + step_high
-      end
-      let step_high = step_high / 2
-      let next = level_low
-    else
-      if v(ql)[last] gt half
-        let level_low = level_low - step_low
-      else
-        let level_low = level_low + step_low
-      end
-      let step_low = step_low / 2
-      let next = level_high
+* results of the three cases, in the order stage-1 high and low, back-end high and low, flash high, middle and low
+let nominal_all = vector(7) * 0
+let nominal_all[0] = 0.125
+let nominal_all[1] = -0.125
+let nominal_all[2] = 0.125
+let nominal_all[3] = -0.125
+let nominal_all[4] = 0.25
+let nominal_all[6] = -0.25
+let level_all = nominal_all
+let stuck_all = vector(7) * 0
+
+let stage = 1
+while stage le 3
+  if stage gt 1
+    alterparam stage = $&stage
+    reset
+  end
+  let count = 2
+  let first = 2 * stage - 2
+  if stage eq 3
+    let count = 3
+  end
+  let level = vector(count) * 0
+  let n = 0
+  while n lt count
+    let index = first + n
+    let level[$&n] = nominal_all[index]
+    let n = n + 1
+  end
+  let nominal = level
+  let step = 0.064 + 0 * level
+  let above = 0 * level
+  let below = 0 * level
+  let decision = 0 * level
+
+  * the comparators take turns, eight bisection steps each, after period 0 has settled the ladder and the cmfb
+  * the level changes 32 ns into each period, after the latch and well ahead of the next sampling edge
+  let periods = 8 * count
+  let old = level[0]
+  alter vold dc = $&old
+  alter vnew dc = $&old
+  alter vswitch dc = 0
+  let stop_time = (periods + 1) * period + t0
+  let k = 0
+  delete all
+  let tstop = t0 + 32n
+  stop when time > $&tstop
+  tran 5n $&stop_time
+  while k le periods
+    let last = length(time) - 1
+    let half = v(vdd)[last] / 2
+    let decision[0] = v(q0)[last] gt half
+    let decision[1] = v(q1)[last] gt half
+    if count gt 2
+      let decision[2] = v(q2)[last] gt half
     end
-  else
-    let next = level_high
+
+    * the comparator whose level was applied one period ago
+    if k ge 1
+      let n = (k - 1) - count * floor((k - 1) / count)
+      if decision[n] gt 0.5
+        let level[$&n] = level[n] - step[n]
+        let above[$&n] = 1
+      else
+        let level[$&n] = level[n] + step[n]
+        let below[$&n] = 1
+      end
+      let step[$&n] = step[n] / 2
+    end
+
+    * level for the next period
+    let n = k - count * floor(k / count)
+    let new = level[n]
+    let switch = time[last] * 1e9
+    alter vold dc = $&old
+    alter vnew dc = $&new
+    alter vswitch dc = $&switch
+    let old = new
+    let k = k + 1
+    if k le periods
+      delete all
+      let tstop = t0 + k * period + 32n
+      stop when time > $&tstop
+      resume
+    end
   end
-  let switch = time[last] * 1e9
-  alter vold dc = $&level
-  alter vnew dc = $&next
-  alter vswitch dc = $&switch
-  let level = next
-  let k = k + 1
-  if k lt 17
-    delete all
-    let tstop = t0 + k * period + 45n
-    stop when time > $&tstop
-    resume
+
+  let n = 0
+  while n lt count
+    let index = first + n
+    let level_all[$&index] = level[n]
+    let stuck_all[$&index] = (above[n] lt 0.5) + (below[n] lt 0.5)
+    let n = n + 1
   end
+  let stage = stage + 1
 end
 
-let threshold_high = level_high * 1000
-let threshold_low = level_low * 1000
-let error_high = abs(level_high - 0.125) * 1000
-let error_low = abs(level_low + 0.125) * 1000
-compose errors values $&error_high $&error_low
-let error = vecmax(errors)
-echo "threshold_high_mv = $&threshold_high"
-echo "threshold_low_mv = $&threshold_low"
-echo "error_mv = $&error"
+* thresholds
+* a comparator that never changed its decision has its threshold beyond 127.5 mV from nominal, so its case
+* and the worst figure are left out
+let threshold = level_all * 1000
+let error = abs(level_all - nominal_all) * 1000
+let stage1_high = threshold[0]
+let stage1_low = threshold[1]
+let backend_high = threshold[2]
+let backend_low = threshold[3]
+let flash_high = threshold[4]
+let flash_mid = threshold[5]
+let flash_low = threshold[6]
+echo "threshold_stage1_high_mv = $&stage1_high"
+echo "threshold_stage1_low_mv = $&stage1_low"
+echo "threshold_backend_high_mv = $&backend_high"
+echo "threshold_backend_low_mv = $&backend_low"
+echo "threshold_flash_high_mv = $&flash_high"
+echo "threshold_flash_mid_mv = $&flash_mid"
+echo "threshold_flash_low_mv = $&flash_low"
+let stage1_stuck = vecmax(stuck_all[0,1])
+let backend_stuck = vecmax(stuck_all[2,3])
+let flash_stuck = vecmax(stuck_all[4,6])
+let stage1_error = vecmax(error[0,1])
+let backend_error = vecmax(error[2,3])
+let flash_error = vecmax(error[4,6])
+let worst = vecmax(error)
+if stage1_stuck gt 0.5
+  echo "error: a stage-1 comparator kept one decision over its whole search"
+else
+  echo "stage1_error_mv = $&stage1_error"
+end
+if backend_stuck gt 0.5
+  echo "error: a back-end comparator kept one decision over its whole search"
+else
+  echo "backend_error_mv = $&backend_error"
+end
+if flash_stuck gt 0.5
+  echo "error: a flash comparator kept one decision over its whole search"
+else
+  echo "flash_error_mv = $&flash_error"
+end
+if vecmax(stuck_all) lt 0.5
+  echo "error_mv = $&worst"
+end
 .endc
 
 .end
