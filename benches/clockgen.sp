@@ -24,7 +24,7 @@ xlck2 ck2 0 cap_cmim w=11.5u l=11.5u
 
 * a 10 Gohm shunt on every node lets the operating point converge at ss_cold
 .option rshunt=1e10
-.tran 5p 260n
+.tran 1n 260n 0 20p
 .save v(vdd) v(p1) v(p2) v(p1e) v(p2e) v(ck1) v(ck2)
 
 .control

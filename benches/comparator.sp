@@ -135,6 +135,10 @@ xtap6 t6 0 cparasitic c=20f
 
 .if (stage == 3)
 
+* stage-6 load the size of a back-end MDAC, as in the converter
+xdlp outp 0 cap_cmim w=11.5u l=11.5u
+xdln outn 0 cap_cmim w=11.5u l=11.5u
+
 * flash at +Vref/2, 0 and -Vref/2 on stage 6, outputs loaded by the logic inputs, estimated
 xhigh outp outn t6 t2 ck1 q0 q0b vdd 0 comparator
 xmid outp outn t4 t4 ck1 q1 q1b vdd 0 comparator

@@ -32,9 +32,9 @@ xsrcn topn cmc VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
 xccp cmc OUTP cap_cmim w=4.4u l=4.4u
 xccn cmc OUTN cap_cmim w=4.4u l=4.4u
 
-* cmfb refresh capacitors, 12 fF each
-xcrp rcp rop cap_cmim w=2.8u l=2.8u
-xcrn rcn ron cap_cmim w=2.8u l=2.8u
+* cmfb refresh capacitors, 30 fF each, as large as the sense capacitors so that each refresh halves the charge error
+xcrp rcp rop cap_cmim w=4.4u l=4.4u
+xcrn rcn ron cap_cmim w=4.4u l=4.4u
 
 * refresh onto the sense capacitors while sampling
 xs1pn rop PHS OUTP VSS sg13_lv_nmos w=0.5u l=0.3u

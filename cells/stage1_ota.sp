@@ -30,9 +30,9 @@ xsrcn topn cmc VDD VDD sg13_lv_pmos w=120u l=0.5u ng=24
 xccp cmc OUTP cap_cmim w=6.3u l=6.3u
 xccn cmc OUTN cap_cmim w=6.3u l=6.3u
 
-* cmfb refresh capacitors, 24 fF each
-xcrp rcp rop cap_cmim w=4u l=4u
-xcrn rcn ron cap_cmim w=4u l=4u
+* cmfb refresh capacitors, 60 fF each, as large as the sense capacitors so that each refresh halves the charge error
+xcrp rcp rop cap_cmim w=6.3u l=6.3u
+xcrn rcn ron cap_cmim w=6.3u l=6.3u
 
 * refresh onto the sense capacitors while sampling
 xs1pn rop PHS OUTP VSS sg13_lv_nmos w=0.5u l=0.3u
