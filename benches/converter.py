@@ -133,8 +133,10 @@ def deck(plan, environment, trim_code, start=None):
     for bit, level in enumerate(bits):
         lines += [f"vtrim{bit} strim{bit} 0 {vdd * level}", f"rtrim{bit} strim{bit} trim{bit} 100"]
     if start is None:
+        # the 1 Gohm node shunt lets this operating point converge at ff, where the outputs of every OTA sit
+        # at a rail with their CMFB nodes floating; only the bias levels of this deck are used
         lines = [line.replace(f"pwl({pwl(pins['pd'])})", "0") if line.startswith("vpd ") else line for line in lines]
-        lines += [".end"]
+        lines += [".option rshunt=1e9", ".end"]
     else:
         nodes = [f"v({node})={value:.5f}" for node, value in start.items()]
         lines += [".ic " + " ".join(nodes), f".tran 1n {plan.stop:.5e} 0 {TMAX:.3e}", ".end"]
@@ -171,7 +173,7 @@ class Run:
         start = steady_start({f"xdut.{node}": self.spice.vector(f"xdut.{node}")[0] for node in BIAS_NODES})
         for name, value in start.items():
             if not 0.05 < value < self.vdd - 0.05:
-                raise ngshared.SimulationError(f"{name} is {value:.3f} V at the held operating point")
+                raise ngshared.SimulationError(f"{name} is {value:.3f} V at the operating point")
         self.spice.command("remcirc")
 
         (self.folder / "converter.sp").write_text(deck(plan, environment, self.trim_code, start))
@@ -240,8 +242,8 @@ def code_changes(codes, samples):
 def power_up(plan, wake_input=None):
     """Let every CMFB settle from its start value, and optionally cycle PD for the wake row.
 
-    The transient starts from the steady state of every CMFB, and the settling samples give the reference
-    ladder, the references and the switch charges their periodic state.
+    The transient starts with every CMFB control node at VBP, within about 30 mV of its steady state, and the
+    six settling samples bring each output common mode within a few millivolts of its own.
     """
     plan.add("settle", 0.0, count=SETTLE)
     if wake_input is not None:

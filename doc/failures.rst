@@ -57,6 +57,48 @@ Force multiplexer shorted to its output
 CMFB start-up from a rail
    With the control node started at 0 V, the output common mode of both OTAs took 22 periods at ss_cold to come within 20 mV of VCM, because each refresh moves only Cr / (Cc + Cr) = 0.29 of the sense capacitors' charge error. The cmfb_startup row (15 periods) is missed and listed in signoff/pending.
 
+Comparator decided one way after extraction
+   The first comparator layout had 4 fF more wiring on outr than on outl and 5 fF more on right than on left, from the order of the tracks above each row and the side on which each trunk ran, and it read every input 10 mV past its threshold as positive. Every row is now mirror-symmetric, with mirrored devices, flipped standard cells, paired nets on neighbouring tracks in an order that alternates between the rows, and the trunks of paired nets on mirrored sides. The halves now differ by 0.3 fF.
+
+OTA common mode moved by clock coupling
+   The CMFB node had 0.5 fF more wiring capacitance to PHS than to PHSB, which moved the extracted output common mode by about 30 mV. The clock tracks are now kept three tracks from cmc, which leaves 0.04 fF between the two.
+
+Latch-up and buried-layer rules on wide rows
+   The first OTA layout broke LU.a and LU.b (taps more than 20 um from devices) and NBL.a (an ntap1's nBuLay next to the nBuLay that the deck generates under a wide well). Every row now has a tap between each two units, and each PMOS well reaches 1.3 um past its taps.
+
+Metal 1 area of short gate bars
+   Gate bars over one minimum-length finger were 0.078 um2 against the 0.09 um2 rule. Every bar is now at least 0.5 um long.
+
+Trim unit under the least MIM area
+   The 1.14 um square cap_cmim has 1.2996 um2 of MIM and the kit's deck asks for 1.30 um2 (MIM.f), so every trim unit failed DRC. The unit is 1.15 um square.
+
+PCells placed at the origin
+   KLayout's CellInstArray takes database units, so devices placed at micrometre coordinates landed a few nanometres from the origin. The layout scripts place cells with DCellInstArray.
+
+Summing node loaded by TopMetal2
+   A TopMetal2 strip along each row of MDAC units put 25 to 30 fF on each summing node, mostly TopMetal2 edge capacitance (31 aF/um). A TopMetal1 band over each row, joined beside the array, gives 20 to 23 fF.
+
+Clock coupled into the summing nodes
+   The Metal4 drops of XP and XN ran over the feeds of the sampling gates and the XN track crossed about forty feeds, which gave 3.2 mV of residue offset on the extracted MDAC. The drops have keep-out spans in the switch row and the top-plate switches sit beside them, which leaves 0.1 mV.
+
+Other side's reference on the top plate
+   TopMetal1 between two rows of one side covered the other side's bottom-plate drops, which gave 0.1 % of Cs/Cf error and a 10 % low n-side trim step. Both arrays hold the sides in p, n, n, p rows with a band over each row only, which leaves 0.005 %.
+
+Bridge node heavier than estimated
+   The extracted bridge nodes carry 20 to 25 fF of wiring and switch against the 1.5 fF estimate, so a trim code gave about 0.2 % instead of 0.25 %. The bridges were resized on the extracted stage 1, to 15.9 fF (p side) and 15.1 fF (n side). The extracted wiring does not follow the capacitor corner as cap_cmim does, so trim_step spreads from about 0.05 % at tt to about 0.1 % at ss_cold and ff.
+
+Reset feed under the bridge drop
+   The p-side bridge-node drop ran 0.12 um beside its reset switch's gate feed, which put 1.4 fF of P1E on bxp against 0.8 fF on bxn and 1.4 mV of residue offset. Each drop now lands on its reset switch's drain feed.
+
+Slow trim bus after drawing
+   The drawn wiring put about 100 fF on each reference bus and up to 80 fF on each bit net, and at 20 MHz the p side delivered 18 % less charge than at 1 MHz, because VREFP passes through the PMOS alone. The switches that pass the references and the bus-side code switches are wider, and the tracks are at a 0.9 um pitch.
+
+Flash thresholds lost to kickback
+   The flash comparators latch as P1 falls, when the stage-6 output is held only by its OTA and the CMFB capacitors. Their kickback pulled R6P and R6N down by 130 to 240 mV during the decision while the ladder held T2 and T6, so with only the flash on stage 6 the comparators at +/-Vref/2 never changed their decision within 127.5 mV of nominal. With the MDAC-sized load that stage 6 now drives they read +314.5 and -295.5 mV at tt, 64.5 mV from nominal, and the threshold row stays open until the comparator kicks back less.
+
+Stage 6 ringing on a light load
+   Stage 6 drove only the three flash comparators and overshot by about 35 % with a 6 ns ring at tt. It now drives a pair of cap_cmim the size of a back-end MDAC's input.
+
 Testbenches
 -----------
 
@@ -107,4 +149,13 @@ Operating point singular with a very large node shunt
 
 Common-mode probe inside the OTA
    loop1 breaks the common-mode loop between the sense capacitors and the CMFB node and opens the capacitors' series resistors by their device names, which the extracted stage-1 OTA does not have. Probes at the OTA outputs driven in phase leave the CMFB loop closed inside the OTA and read a loop gain of about 0.1. The bench stays as it was and the margins of the extracted OTA are listed in signoff/pending.
+
+Comparator bench with every sub-ADC too slow
+   With the stage-1, back-end and flash cases in one transient the bench took 46 to 51 CPU seconds a run, because every device is evaluated at every time point of every case. Apart they took 8.5, 11.3 and 9.6 s. The cases now run one after the other in one deck (a stage parameter with .if, alterparam and reset).
+
+Negative numbers in compose
+   ngspice's compose read "0.125 -0.125" as one subtraction, so the threshold vector came out short and the search ran on wrong nominals. The bench sets each entry with let.
+
+Every finger a device on the extraction
+   Magic lists each finger of a multi-finger device as a device of its own, 350 MOS in the extracted stage-1 OTA against 29 in its schematic, which made every bench that holds the OTA about a third slower. The converter rows simulate Magic's extraction with the parallel fingers merged back (scripts/merge_fingers.py, make extracted), which keeps the wiring capacitances.
 
