@@ -99,6 +99,9 @@ Flash thresholds lost to kickback
 Stage 6 ringing on a light load
    Stage 6 drove only the three flash comparators and overshot by about 35 % with a 6 ns ring at tt. It now drives a pair of cap_cmim the size of a back-end MDAC's input.
 
+Slower wake after the slewing repair
+   The staircase bench at tt read a wake of 510 ns with the former back-end OTA and 910 ns after its tail went to 80 uA, with the codes held at 191 for six periods and then creeping to 242 over ten more. At ss_cold the codes settle only at the end of the 20-period window, so the wake row is missed there and listed. Refresh capacitors of 0.4 or 1.0 of the sense capacitors gave 960 and 910 ns at tt. Open.
+
 Testbenches
 -----------
 
@@ -158,4 +161,10 @@ Negative numbers in compose
 
 Every finger a device on the extraction
    Magic lists each finger of a multi-finger device as a device of its own, 350 MOS in the extracted stage-1 OTA against 29 in its schematic, which made every bench that holds the OTA about a third slower. The converter rows simulate Magic's extraction with the parallel fingers merged back (scripts/merge_fingers.py, make extracted), which keeps the wiring capacitances.
+
+Trim zero not settled
+   The trim bench measures the D1 = 0 residue once for each four codes. After four warm-up periods the first of these read 0.15 mV high while the common mode settled, which moved the step of codes 0 to 3 by 0.03 %. Eight warm-up periods leave 0.04 mV between the four zeros.
+
+Converter operating point lost at ff
+   The first operating point of the converter benches, which only gives the bias levels, failed at ff with the 1e11 ohm node shunt, because every OTA output sits at a rail while its CMFB node floats, and the staircase at ff gave no figure in the first CI run. That operating point now runs with a 1 Gohm shunt and converges at ff.
 

@@ -14,27 +14,28 @@ Birsta is an 8-bit, 20 MS/s pipelined ADC for the I or Q baseband of a zero-IF r
 
 ## Results
 
-Every figure below is from the transistor schematic with estimated wire loads (no layout is drawn yet), simulated in ngspice by `signoff`. The run that made each figure is named beside it.
+The figures below come from the clean-clone CI run of this landing (`.ci/run`, `signoff run` on every configuration in `signoff/`). stage1_ota, stage1_mdac, stage1_trim and comparator are drawn, and every bench that holds them simulates their extracted layouts (Magic's capacitance extraction with the parallel fingers merged, see Layout). Every other cell is schematic with estimated wire loads. "Extracted" below marks figures that rest on the drawn cells.
 
-| Row | Limit | Worst figure | Where | Bench |
-|---|---|---|---|---|
-| settling | 2 mV | 0.28 mV | every corner | settling |
-| stage1_residue (project row) | 3.25 % | 1.80 % | every corner | settling |
-| ota1_pm_dm, ota1_pm_cm | 55 deg | 78.2, 88.7 deg | every corner | loop1 |
-| trim_step | 0.125 % | 0.077 % | every corner, 2 samples (ss_cold 7) | trim |
-| ota2_pm_dm, ota2_pm_cm | 55 deg | 64.4, 87.4 deg | every corner | loop2 |
-| gain | 1 % | 1.49 % at ss, missed; 0.88 % elsewhere | every corner, 10 samples | gain |
-| threshold | 70 mV | 22.5 mV | every corner, 20 samples | comparator |
-| function | 1.5 LSB | 0.72 LSB (trim code 6, SNDR of the 64 samples 47.2 dB) | tt | function |
-| power | 6.2 mW | 1.89 mW | tt | function |
-| staircase | 1.5 LSB | 0.53 LSB (trim codes 4 to 7) | every corner | staircase |
-| wake | 1000 ns | 710 ns | every corner | staircase |
-| dnl | 0.6 LSB | 0.00 LSB at both transitions (1/8 LSB resolution) | ss | dnl |
-| clock rows (project) | gap 0.7 to 1.5 ns, lead 0.3 to 0.6 ns | gap 0.738 to 1.460 ns, lead 0.328 to 0.584 ns | every corner | clockgen |
-| logic_reset | 0 | 0 unknown outputs | Icarus | logic |
-| model_agreement, sndr, trim_model, logic_bench, flow rows | | not built yet | | |
+| Row | Limit | Worst figure | Where | Netlist | Bench |
+|---|---|---|---|---|---|
+| settling | 2 mV | 0.36 mV | ss | extracted | settling |
+| stage1_residue (project row) | -0.5 to 3.25 % | 0.91 to 1.84 % | every corner | extracted | settling |
+| ota1_pm_dm, ota1_pm_cm | 55 deg | no figure on the extraction (signoff/pending, tool); 80.5 and 99.4 deg on the schematic at ff | every corner | schematic | loop1 |
+| trim_step | 0.125 % | 0.100 % | ss, 10 samples | extracted | trim |
+| ota2_pm_dm, ota2_pm_cm | 55 deg | 68.0, 93.0 deg, worse of the heavy and light load | ff | schematic | loop2 |
+| gain | 1 % | 1.74 % at ss, missed; 0.97 % elsewhere | every corner, 10 samples | schematic | gain |
+| threshold | 70 mV | 118.5 mV at ff, missed (flash); stage 1 24.5 mV, back end 64.5 mV | every corner, 20 samples | extracted comparator | comparator |
+| function | 1.5 LSB | 0.55 LSB, trim code 7, SNDR of the 64 samples 49.5 dB | tt | extracted | function |
+| power | 6.2 mW | 1.82 mW | tt | extracted | function |
+| staircase | 1.5 LSB | 0.72 LSB (trim codes 6 to 9) | tt, ss, ss_cold | extracted | staircase |
+| wake | 1000 ns | 960 ns at ss; no figure at ss_cold, missed | every corner | extracted | staircase |
+| dnl | 0.6 LSB | 0.125 LSB at both transitions (1/8 LSB resolution) | ss | extracted | dnl |
+| clock rows (project) | gap 0.7 to 1.5 ns, lead 0.3 to 0.6 ns | gap 0.744 to 1.464 ns, lead 0.331 to 0.585 ns | every corner | schematic | clockgen |
+| cmfb_startup (project) | 15 periods | 17 at ff from 0 V, missed; 8 to 13 otherwise | ss_cold, ff | schematic | startup |
+| logic_reset | 0 | 0 unknown outputs | | RTL | logic |
+| model_agreement, sndr, trim_model, logic_bench, flow rows | | not built yet | | | |
 
-The figures come from the CI run described under Simulation time (`signoff run` on a clean clone), except trim_step, which comes from `signoff sim` runs after the operating-point fix (10 samples at tt before it gave 0.076 %), and stage1_residue, a row added after that run and measured by `signoff sim` of the settling bench at every corner. The back-end OTA open-loop gain against output level is plotted in `doc/img/backend_ota_gain.png`, and its stretch row (55 dB at +/-0.175 V per side) reads 48.7 dB at ss.
+The staircase at ff gave no figure in that run, because the operating point that the converter benches take the bias levels from did not converge there; the operating point now uses a 1 Gohm node shunt and converges at ff. The back-end OTA's open-loop gain against output level is plotted in `doc/img/backend_ota_gain.png`, and its stretch row (55 dB at +/-0.175 V per side) reads 46.4 dB at ss. The function bench gave the same figures (0.544 LSB, SNDR 49.69 dB, trim code 6) with a maximum time step of 1 ns and of 0.5 ns (`BIRSTA_TMAX=0.5e-9`), and the settling bench moved by less than 1 uV (`signoff sim` runs at tt before the CI run).
 
 ## Getting started
 
@@ -48,7 +49,7 @@ Run the tests (the Icarus reset test of the logic and the pytest suite of the pr
 
     make test
 
-`.ci/run` runs the tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`make extracted` draws the four stage-1 cells from their scripts and extracts them, which every sign-off run needs. `.ci/run` runs the tests, `make extracted` and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Pins
 
@@ -75,27 +76,56 @@ Each leaf block is one hand-written SPICE subcircuit in `cells/`. The levels in 
 
 | Cell | Contents |
 |---|---|
-| stage1_mdac | flip-around MDAC, Cf = 4 x 50 fF and Cs 0.5 % smaller per side, bottom-plate sampling with early-opening top plates, three-level reference selection, transmission gates |
-| stage1_trim | binary array of 15 smallest cap_cmim units behind a 10.4 fF bridge per side, its reference bus and code switches |
-| stage1_ota | folded-cascode OTA, PMOS input pair, switched-capacitor CMFB, power-down |
+| stage1_mdac | flip-around MDAC, Cs = Cf = 4 x 50 fF per side in one common-centroid array in a ring of dummies, bottom-plate sampling with early-opening top plates, three-level reference selection, transmission gates |
+| stage1_trim | binary array of 15 cap_cmim units of 1.15 um plus two on the other side's bus per side (code 0 at -0.5 %), common centroid in a ring of dummies, behind a 15.9 fF (p) and 15.1 fF (n) bridge sized on the extracted cell, its reference bus and code switches |
+| stage1_ota | folded-cascode OTA, PMOS input pair, sinks carrying the whole tail current, switched-capacitor CMFB with equal sense and refresh capacitors, power-down |
 | backend_mdac | the back-end MDAC, Cs = Cf = 100 fF per side |
-| backend_ota | the stage-2 to stage-6 OTA |
+| backend_ota | the stage-2 to stage-6 OTA, 80 uA tail and sinks |
 | comparator | StrongARM with input and reference pairs, NAND SR latch |
 | ladder | 8-segment rppd ladder with decoupled taps and power-down switches |
-| decision | thermometer decoding, force multiplexer and reference-switch drivers from sg13g2 standard cells |
+| stage1_force | the force multiplexer of stage 1, from sg13g2 standard cells |
+| decision | thermometer decoding and reference-switch drivers from sg13g2 standard cells, in every stage |
 | clockgen | non-overlapping phases with early phases, from sg13g2 standard cells |
-| bias | mirrors of IBIAS and cascode biases, power-down clamps |
+| bias | mirrors of IBIAS and cascode biases, weak power-down clamps that leave VBN biased |
 
 `rtl/birsta_logic.sv` captures the decisions, aligns them, applies the overlap correction and drives RAWOUT. The transistor benches do not model the logic: they write the decision waveforms, and `birsta/decode.py` runs `birsta_logic` on them in Icarus, so the RTL decodes every transistor run. The production trim procedure, the staircase, DNL and spectrum measures are in the Python package `birsta/`.
 
+## Layout
+
+stage1_ota, comparator, stage1_mdac and stage1_trim are each drawn by a short KLayout Python script in `layout/` with the kit's PCells, created one at a time, and the kit's standard cells read at build time. Every script reads its device sizes from the cell's SPICE file, so a size change needs no edit to a script. `make layout` writes `build/gds/CELL.gds`, and `make layout-images` redraws the OTA and comparator plots in `doc/img/`. Matched devices are common-centroid with dummies: the OTA's input pair, tail and sink mirrors, the comparator's input and reference pairs (cross-coupled), Cs and Cf of both sides in one array, and the trim units of both sides in another, each array in a ring of dummy units.
+
+Each drawn cell has a configuration of kind analog (`signoff/CELL.toml`, with the corners of the lock) that holds DRC in the kit's KLayout deck, LVS, a capacitance-only extraction and one row of its own. All four ended in SIGNOFF PASS in the CI run. `make extracted` runs `signoff extract` on each of them and merges the parallel fingers of Magic's netlist back into one device each (`scripts/merge_fingers.py`), keeping every wiring capacitance, and `signoff/birsta.toml` simulates those netlists. Magic lists every finger as a device of its own, 350 MOS in place of 29 in the stage-1 OTA.
+
+| Cell | Area | Own row, worst corner |
+|---|---|---|
+| stage1_ota | 121.4 x 245.5 um | open-loop gain 43.6 dB at ss (at least 40 dB) |
+| comparator | 28.0 x 62.6 um | decision time 0.93 ns at ss_cold (at most 1.5 ns) |
+| stage1_mdac | 7,029 um2 | Cs/Cf ratio error 0.006 % (at most 0.25 %) |
+| stage1_trim | 9,206 um2 | trim unit error 2.3 % (at most 3 %) |
+
+The planted fault layout_tail_via leaves out one via of the OTA's tail and is caught by LVS of `signoff/stage1_ota.toml`. ota1_tail_ratio changes the OTA's SPICE file, so its build step remakes the layout and the extraction, and it is still caught by stage1_residue on the extraction.
+
 ## Simulation time
 
-The analog top (about 1,400 MOS devices, PSP through OSDI) takes 13.6 s of CPU per 50 ns clock period on one thread at tt, printed as `sec_per_period` by `signoff sim signoff/birsta.toml function --corner tt` while seven other simulations shared the eight cores. Runs with more simulations than cores gave 18.6 to 19.4 s. Either figure is above the 6 s that the plan allowed, so the whole-converter benches were cut to what the rows need: one power-up of 16 periods, the wake cycle only in the staircase bench, no flush after the trim confirmation, and one sample per staircase level and per DNL point. A staircase run is about 120 periods, a DNL run about 140 and the function run about 130.
+The whole-converter benches take the bias levels from a first operating point with PD low, start the transient with every CMFB control node at VBP and every OTA output at VCM, hold PD high for the first 0.1 ns to clear the logic, and run six periods before the trim. The former start from an operating point under PD needed 16 periods and cost as many Newton iterations as about 45 later ones. The solver is method=trap with KLU (about 25 % fewer iterations than gear at equal residues, and a faster factorisation), the maximum step is 1 ns, and the node shunt is 1e11 ohm. The force multiplexer sits in stage 1 only, which took 210 MOS out of the back end. Counted by ngspice (`rusage all`) on 14 periods at tt, a period costs about 1,000 Newton iterations.
 
-Most of the time is device evaluation (85 % of a transient). ngspice caps its step at the print step of `.tran`, so the benches print at 1 ns and keep the default relative tolerance, which halved the run time against 0.1 ns and 1e-4 and moved residues by less than 10 uV.
+The CI run took 3,057 s of wall time on eight cores and about 21,000 CPU-seconds, measured per run folder by `scripts/cpu_table.py` (a run is one ngspice thread, and the cores were not oversubscribed). The plan's budget for this point is 11,000, which is not met, and a machine of two cores would need about three hours (listed as cpu-budget in `signoff/pending`).
 
-A whole CI run (`.ci/run` in a clean clone, eight cores) took 3,321 s of wall time. It failed on two items that were mended afterwards: two trim runs at ss_cold that lost their operating point, and the planted fault, which the settling row could not catch (doc/failures.rst). The block benches with mismatch samples take the first half of the run and the whole-converter benches the second, and on a machine with two cores the run would take well over the 120 minutes that CI allows.
+| Bench | Runs | CPU-seconds | Plan |
+|---|---|---|---|
+| comparator (stage 1, back end and flash in turn) | 80 | 6,103 | 2,400 |
+| trim (28 periods, bench clock phases) | 40 | 5,515 | 2,000 |
+| staircase | 4 | 3,364 | 2,700 |
+| dnl | 2 | 2,572 | 1,450 |
+| function | 1 | 1,169 | 650 |
+| gain | 40 | 563 | |
+| settling | 4 | 442 | |
+| loop2, loop1, clockgen, startup, ota_gain_curve | 20 | 704 | 1,300 with gain and settling |
+| fault ota1_tail_ratio (settling at four corners) | 4 | about 400 | 800 |
+| analog configurations | 4 | about 60 | 400 |
+
+The whole-converter runs printed 9.7 to 10.5 s of CPU per 50 ns period (`sec_per_period`) with eight simulations on eight cores. No run here had the machine to itself, so the plan's 6 s per period on an idle core was not measured. The extracted cells add devices and wiring nodes to every bench that holds them, and the comparator bench now runs three cases where it ran one.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet (the real-number model, the layouts and their extraction, the OpenROAD flow, the logic bench and two planted faults). The design review of the plan and its status is in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.rst`.
+`signoff/pending` lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet (the real-number model, the tracking bench, the OpenROAD flow, the logic bench, two planted faults, the crossings run and the datasheet), and the CPU budget. The design review of the plan and its status is in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.rst`.
