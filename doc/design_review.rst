@@ -153,4 +153,4 @@ The first transistor landing and the plan change that followed it (equal stage-1
      - Every bench has a line in the budget, and the CPU seconds of each bench are recorded in the README from the CI run.
      - README, simulation time
 
-Each fix has run in the clean-clone CI run of this landing. Four of the covering rows are still missed there and stand in signoff/pending: threshold (L3, the flash comparators' kickback), cmfb_startup (L4, at ff from 0 V), gain (L5, at ss) and wake, which the slower back-end OTA of L5 pushed past 1000 ns at ss_cold. The CPU budget of P3 and P4 is not met either.
+Each fix has run in the clean-clone CI run of this landing. Four of the covering rows are still missed there and stand in signoff/pending: threshold (L3, the flash comparators' kickback), cmfb_startup (L4, at ff from 0 V), gain (L5, at ss) and wake, which the slower back-end OTA of L5 pushed past 1000 ns at ss_cold. The CPU budget of P3 and P4 is not met either (about 15,000 CPU-seconds against 11,000).

@@ -27,15 +27,15 @@ The figures below come from the clean-clone CI run of this landing (`.ci/run`, `
 | threshold | 70 mV | 118.5 mV at ff, missed (flash); stage 1 24.5 mV, back end 64.5 mV | every corner, 20 samples | extracted comparator | comparator |
 | function | 1.5 LSB | 0.55 LSB, trim code 7, SNDR of the 64 samples 49.5 dB | tt | extracted | function |
 | power | 6.2 mW | 1.82 mW | tt | extracted | function |
-| staircase | 1.5 LSB | 0.72 LSB (trim codes 6 to 9) | tt, ss, ss_cold | extracted | staircase |
-| wake | 1000 ns | 960 ns at ss; no figure at ss_cold, missed | every corner | extracted | staircase |
+| staircase | 1.5 LSB | 0.72 LSB (trim codes 6 to 9) | every corner | extracted | staircase |
+| wake | 1000 ns | 960 ns at ss; no figure at ss_cold and ff, missed | every corner | extracted | staircase |
 | dnl | 0.6 LSB | 0.125 LSB at both transitions (1/8 LSB resolution) | ss | extracted | dnl |
 | clock rows (project) | gap 0.7 to 1.5 ns, lead 0.3 to 0.6 ns | gap 0.744 to 1.464 ns, lead 0.331 to 0.585 ns | every corner | schematic | clockgen |
 | cmfb_startup (project) | 15 periods | 17 at ff from 0 V, missed; 8 to 13 otherwise | ss_cold, ff | schematic | startup |
 | logic_reset | 0 | 0 unknown outputs | | RTL | logic |
 | model_agreement, sndr, trim_model, logic_bench, flow rows | | not built yet | | | |
 
-The staircase at ff gave no figure in that run, because the operating point that the converter benches take the bias levels from did not converge there; the operating point now uses a 1 Gohm node shunt and converges at ff. The back-end OTA's open-loop gain against output level is plotted in `doc/img/backend_ota_gain.png`, and its stretch row (55 dB at +/-0.175 V per side) reads 46.4 dB at ss. The function bench gave the same figures (0.544 LSB, SNDR 49.69 dB, trim code 6) with a maximum time step of 1 ns and of 0.5 ns (`BIRSTA_TMAX=0.5e-9`), and the settling bench moved by less than 1 uV (`signoff sim` runs at tt before the CI run).
+The back-end OTA's open-loop gain against output level is plotted in `doc/img/backend_ota_gain.png`, and its stretch row (55 dB at +/-0.175 V per side) reads 46.4 dB at ss. The function bench gave the same figures (0.544 LSB, SNDR 49.69 dB, trim code 6) with a maximum time step of 1 ns and of 0.5 ns (`BIRSTA_TMAX=0.5e-9`), and the settling bench moved by less than 1 uV (`signoff sim` runs at tt before the CI run).
 
 ## Getting started
 
@@ -109,22 +109,22 @@ The planted fault layout_tail_via leaves out one via of the OTA's tail and is ca
 
 The whole-converter benches take the bias levels from a first operating point with PD low, start the transient with every CMFB control node at VBP and every OTA output at VCM, hold PD high for the first 0.1 ns to clear the logic, and run six periods before the trim. The former start from an operating point under PD needed 16 periods and cost as many Newton iterations as about 45 later ones. The solver is method=trap with KLU (about 25 % fewer iterations than gear at equal residues, and a faster factorisation), the maximum step is 1 ns, and the node shunt is 1e11 ohm. The force multiplexer sits in stage 1 only, which took 210 MOS out of the back end. Counted by ngspice (`rusage all`) on 14 periods at tt, a period costs about 1,000 Newton iterations.
 
-The CI run took 3,057 s of wall time on eight cores and about 21,000 CPU-seconds, measured per run folder by `scripts/cpu_table.py` (a run is one ngspice thread, and the cores were not oversubscribed). The plan's budget for this point is 11,000, which is not met, and a machine of two cores would need about three hours (listed as cpu-budget in `signoff/pending`).
+The CI run took 2,186 s of wall time on eight cores and about 15,000 CPU-seconds, measured per run folder by `scripts/cpu_table.py` (a run is one ngspice thread, and the cores were not oversubscribed). The plan's budget for this point is 11,000, which is not met, and a machine of two cores would need about two hours, at CI's limit (listed as cpu-budget in `signoff/pending`). An earlier clean-clone run, with other simulations sharing the machine, counted about 21,000.
 
 | Bench | Runs | CPU-seconds | Plan |
 |---|---|---|---|
-| comparator (stage 1, back end and flash in turn) | 80 | 6,103 | 2,400 |
-| trim (28 periods, bench clock phases) | 40 | 5,515 | 2,000 |
-| staircase | 4 | 3,364 | 2,700 |
-| dnl | 2 | 2,572 | 1,450 |
-| function | 1 | 1,169 | 650 |
-| gain | 40 | 563 | |
-| settling | 4 | 442 | |
-| loop2, loop1, clockgen, startup, ota_gain_curve | 20 | 704 | 1,300 with gain and settling |
-| fault ota1_tail_ratio (settling at four corners) | 4 | about 400 | 800 |
+| staircase | 4 | 3,983 | 2,700 |
+| comparator (stage 1, back end and flash in turn) | 80 | 3,386 | 2,400 |
+| trim (28 periods, bench clock phases) | 40 | 2,971 | 2,000 |
+| dnl | 2 | 2,288 | 1,450 |
+| function | 1 | 1,061 | 650 |
+| gain | 40 | 276 | |
+| settling | 4 | 244 | |
+| loop2, loop1, clockgen, startup, ota_gain_curve | 20 | 380 | 1,300 with gain and settling |
+| fault ota1_tail_ratio (settling at four corners) | 4 | about 250 | 800 |
 | analog configurations | 4 | about 60 | 400 |
 
-The whole-converter runs printed 9.7 to 10.5 s of CPU per 50 ns period (`sec_per_period`) with eight simulations on eight cores. No run here had the machine to itself, so the plan's 6 s per period on an idle core was not measured. The extracted cells add devices and wiring nodes to every bench that holds them, and the comparator bench now runs three cases where it ran one.
+The whole-converter runs printed 9.3 to 10.0 s of CPU per 50 ns period (`sec_per_period`) with eight simulations on eight cores. No run here had the machine to itself, so the plan's 6 s per period on an idle core was not measured. The extracted cells add devices and wiring nodes to every bench that holds them, and the comparator bench now runs three cases where it ran one.
 
 ## Open items
 
