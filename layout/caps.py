@@ -325,3 +325,13 @@ def bridge(drawing, cell, channel, x, y, top, bottom, side):
     drawing.stack(x, via, "m4", "m5")
     channel.drop(top, x, via)
     return via - 1.0
+
+
+def finish(drawing, array, channel, ports, default_path):
+    """Tie the dummy ring to VSS, bring the ports out, and write the GDS named on the command line."""
+    tie_x, tie_y = array.tie
+    drawing.square("via4", tie_x, tie_y, 0.19)
+    drawing.square("m4", tie_x, tie_y, 0.4)
+    channel.drop("VSS", tie_x, tie_y)
+    channel.finish(ports)
+    drawing.write(sys.argv[1] if len(sys.argv) > 1 else default_path)

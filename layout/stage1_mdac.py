@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from caps import Channel, Drawing, UnitArray, body_taps, device_row, read_subckt
+from caps import finish, Channel, Drawing, UnitArray, body_taps, device_row, read_subckt
 
 ports, devices = read_subckt("cells/stage1_mdac.sp", "stage1_mdac")
 transistors = [device for device in devices if device[2].startswith("sg13_lv")]
@@ -50,10 +50,4 @@ for net, (rows, side, spine) in spines.items():
     y = array.spine(rows, side, spine, [1, 4])
     drawing.stack(spine, y, "m4", "tm2")
     channel.drop(net, spine, y)
-tie_x, tie_y = array.tie
-drawing.square("via4", tie_x, tie_y, 0.19)
-drawing.square("m4", tie_x, tie_y, 0.4)
-channel.drop("VSS", tie_x, tie_y)
-
-channel.finish(ports)
-drawing.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/stage1_mdac.gds")
+finish(drawing, array, channel, ports, "build/gds/stage1_mdac.gds")

@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from caps import Channel, Drawing, UnitArray, body_taps, bridge, db, device_row, read_subckt
+from caps import finish, Channel, Drawing, UnitArray, body_taps, bridge, db, device_row, read_subckt
 
 ports, devices = read_subckt("cells/stage1_trim.sp", "stage1_trim")
 transistors = [device for device in devices if device[2].startswith("sg13_lv")]
@@ -87,10 +87,4 @@ for net, (rows, side, spine, top) in spines.items():
     name, nodes, model, params = bridges[top]
     cell = drawing.pcell("cmim", {"w": params["w"], "l": params["l"]})
     bridge(drawing, cell, channel, spine, y, top, net, side)
-tie_x, tie_y = array.tie
-drawing.square("via4", tie_x, tie_y, 0.19)
-drawing.square("m4", tie_x, tie_y, 0.4)
-channel.drop("VSS", tie_x, tie_y)
-
-channel.finish(ports)
-drawing.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/stage1_trim.gds")
+finish(drawing, array, channel, ports, "build/gds/stage1_trim.gds")
