@@ -251,14 +251,13 @@ def power_up(plan, wake_input=None):
         plan.add("wake", wake_input, count=20)
 
 
-def trim_sections(plan):
-    add_trim(plan, "trim", flush=True)
-    add_trim(plan, "confirm", flush=False)
-
-
 def trim_in_run(run):
-    """Measure at code 2, pick, apply in the same run, and confirm."""
-    run.until(run.plan.marks["trim_flush"][-1] + 1)
+    """Measure at code 2, then pick and apply the code in the same run, once the last measured word is out.
+
+    The LATENCY samples after the trim section are either a flush or samples that don't depend on the trim code.
+    """
+    ready = run.plan.marks["trim"][-1] + FLUSH + 1
+    run.until(ready)
     codes = run.codes("trim")
     measured = code_changes(codes, run.plan.marks["trim"])
     picked = trim.pick(measured, run.trim_code)
@@ -282,14 +281,23 @@ def wake_time(run, codes):
     return (edge(first_good + decode.LATENCY) - release) * 1e9
 
 
-def staircase_bench(environment, folder):
+STAIRCASE_LEVELS = [(4 + 8 * index - 127.5) * LSB for index in range(32)]
+
+
+def staircase_plan():
     plan = Plan()
     power_up(plan, wake_input=0.45)
-    trim_sections(plan)
-    levels = [(4 + 8 * index - 127.5) * LSB for index in range(32)]
-    for level in levels:
+    # the trim code is picked as a tester picks it; its confirmation is the dnl bench's
+    add_trim(plan, "trim", flush=True)
+    for level in STAIRCASE_LEVELS:
         plan.add("levels", level)
     plan.flush("levels_flush")
+    return plan
+
+
+def staircase_bench(environment, folder):
+    plan = staircase_plan()
+    levels = STAIRCASE_LEVELS
     run = Run(plan, environment, folder)
     picked, measured = trim_in_run(run)
     run.finish()
@@ -298,7 +306,6 @@ def staircase_bench(environment, folder):
     (Path(folder) / "staircase_codes.txt").write_text("\n".join(f"{v:.6f} {c}" for v, c in zip(levels, outputs)) + "\n")
     print(f"trim_code = {picked}")
     print(f"trim_measured_pct = {100 * (np.mean(measured) / 64 - 1):.4f}")
-    print(f"trim_residual_pct = {abs(confirm(run, codes)):.4f}")
     print(f"error_lsb = {staircase.staircase_error(outputs).worst_lsb:.4f}")
     print(f"sec_per_period = {run.seconds / len(plan.samples):.3f}")
     wake = [codes[sample][0] for sample in plan.marks["wake"]]
@@ -309,13 +316,21 @@ def staircase_bench(environment, folder):
         print(f"no wake figure: {error}")
 
 
-def function_bench(environment, folder):
+SINE_CYCLES, SINE_POINTS = 7, 64
+
+
+def function_plan():
     plan = Plan()
     power_up(plan)
-    trim_sections(plan)
-    cycles, points = 7, 64
-    plan.add_sine("sine", VREF * 10 ** (-1 / 20), cycles, points)
+    add_trim(plan, "trim", flush=True)
+    plan.add_sine("sine", VREF * 10 ** (-1 / 20), SINE_CYCLES, SINE_POINTS)
     plan.flush("sine_flush")
+    return plan
+
+
+def function_bench(environment, folder):
+    plan = function_plan()
+    cycles, points = SINE_CYCLES, SINE_POINTS
     run = Run(plan, environment, folder)
     picked, measured = trim_in_run(run)
     run.finish()
@@ -323,7 +338,7 @@ def function_bench(environment, folder):
     outputs = np.array([codes[sample][0] for sample in plan.marks["sine"]], dtype=float)
     fit = spectrum.sine_fit(outputs, frequency=cycles / points)
     print(f"trim_code = {picked}")
-    print(f"trim_residual_pct = {abs(confirm(run, codes)):.4f}")
+    print(f"trim_measured_pct = {100 * (np.mean(measured) / 64 - 1):.4f}")
     print(f"error_lsb = {spectrum.fit_error(outputs, fit):.4f}")
     print(f"sndr_db = {spectrum.spectrum(outputs, cycles).sndr_db:.2f}")
     sine = plan.marks["sine"]
@@ -331,25 +346,35 @@ def function_bench(environment, folder):
     print(f"sec_per_period = {run.seconds / len(plan.samples):.3f}")
 
 
+def dnl_plan(threshold):
+    """The DNL bench's samples, with the coarse levels and the sweep levels before the offset is added."""
+    plan = Plan()
+    power_up(plan)
+    # the coarse search reads D1 alone, which no trim code moves, so it runs while the trim words come out;
+    # the confirmation then runs while the coarse words come out, and the sweep starts at the picked offset
+    add_trim(plan, "trim", flush=False)
+    coarse = [threshold + step * 8e-3 for step in range(-8, 8)]
+    for level in coarse:
+        plan.add("coarse", level, test=1)
+    add_trim(plan, "confirm", flush=False)
+    sweep = [threshold + (index - 23.5) * LSB / 8 for index in range(48)]
+    for level in sweep:
+        plan.add("sweep", level, test=1)
+    plan.flush("sweep_flush", test=1)
+    if len(coarse) < FLUSH or plan.marks["sweep"][0] - plan.marks["coarse"][-1] <= FLUSH:
+        raise RuntimeError("the coarse search or the confirmation is shorter than the latency")
+    return plan, coarse, sweep
+
+
 def dnl_bench(environment, folder):
     side = int(float(environment.get("SIGNOFF_TRANSITION", "1")))
     if side not in (-1, 1):
         raise SystemExit(f"transition must be -1 or 1, not {side}")
     threshold = side * VREF / 4
-    plan = Plan()
-    power_up(plan)
-    trim_sections(plan)
-    coarse = [threshold + step * 8e-3 for step in range(-8, 8)]
-    for level in coarse:
-        plan.add("coarse", level, test=1)
-    plan.flush("coarse_flush", test=1)
-    sweep = [threshold + (index - 23.5) * LSB / 8 for index in range(48)]
-    for level in sweep:
-        plan.add("sweep", level, test=1)
-    plan.flush("sweep_flush", test=1)
+    plan, coarse, sweep = dnl_plan(threshold)
     run = Run(plan, environment, folder)
     picked, measured = trim_in_run(run)
-    run.until(plan.marks["coarse_flush"][-1] + 1)
+    run.until(plan.marks["sweep"][0])
     codes = run.codes("coarse")
     d1 = [trim.decision(codes[sample][1], 1) for sample in plan.marks["coarse"]]
     low, high = dnl.transition_interval(coarse, d1, min(side, 0), max(side, 0))

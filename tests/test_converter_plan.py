@@ -71,3 +71,29 @@ def test_code_change_is_forced_zero_minus_forced_plus():
     plus = raw_word([1, -1, 0, 0, 0, 0], 2)
     codes = {0: (0, zero), 1: (0, plus), 2: (0, plus), 3: (0, zero)}
     assert converter.code_changes(codes, [0, 1, 2, 3]) == [64, -64]
+
+
+def trim_applied(plan):
+    """First sample that the picked trim code reaches: the halt after the last measured word is out."""
+    return plan.marks["trim"][-1] + converter.FLUSH + 1
+
+
+def test_staircase_and_sine_start_at_the_picked_code():
+    for plan, section in ((converter.staircase_plan(), "levels"), (converter.function_plan(), "sine")):
+        assert plan.marks[section][0] == trim_applied(plan)
+        assert len(plan.marks[section + "_flush"]) == decode.LATENCY
+
+
+def test_dnl_confirmation_after_the_picked_code_and_sweep_after_the_coarse_words():
+    plan, coarse, sweep = converter.dnl_plan(0.125)
+    assert plan.marks["confirm"][0] >= trim_applied(plan)
+    assert plan.marks["sweep"][0] >= plan.marks["coarse"][-1] + converter.FLUSH + 1
+    assert len(plan.marks["sweep"]) == len(sweep) == 48
+    # the samples between the trim and the picked code are coarse levels, which the trim code does not move
+    between = range(plan.marks["trim"][-1] + 1, trim_applied(plan))
+    assert all(sample in plan.marks["coarse"] for sample in between)
+
+
+def test_dnl_plan_is_shorter_than_separate_flushes():
+    plan, _, _ = converter.dnl_plan(-0.125)
+    assert len(plan.samples) == converter.SETTLE + 16 + 16 + 16 + 48 + converter.FLUSH
