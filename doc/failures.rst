@@ -168,3 +168,9 @@ Trim zero not settled
 Converter operating point lost at ff
    The first operating point of the converter benches, which only gives the bias levels, failed at ff with the 1e11 ohm node shunt, because every OTA output sits at a rail while its CMFB node floats, and the staircase at ff gave no figure in the first CI run. That operating point now runs with a 1 Gohm shunt and converges at ff.
 
+
+One trim zero for every code
+   A trim bench with one D1 = 0 residue before the sixteen codes and one after them, interpolated in time, read 0.103 % at ss_cold against 0.089 % for the bench with a zero before each four codes (nominal runs), because the D1 = 0 residue after code 15 sat 0.13 mV above the one after code 0: the zero depends on the code at that level, so it is not drift. The bench keeps a zero for each four codes and runs six warm-up periods in place of eight, which moved step_error_pct by under 0.003 % at tt and ss_cold.
+
+Looser solver tolerances stop the converter at ss
+   reltol = 2e-3 took 14 % fewer Newton iterations on 22 periods of the whole converter at tt, with equal codes, stage-1 residues within 0.06 mV and trim residues within 0.01 mV, and trtol = 14 took 12 % fewer. Both stopped the dnl bench at ss (transition +1) with a time step too small at a node of the clock generator (p1e_n at 3.03 us, clk_inv at 2.13 us), where reltol = 1e-3 runs through; itl4 = 30 beside reltol = 2e-3 stopped at the same point. The converter keeps reltol = 1e-3 and trtol = 7.
