@@ -46,6 +46,13 @@ xs2pp rcp PHSB cmc VDD sg13_lv_pmos w=1u l=0.3u
 xs2nn rcn PHS cmc VSS sg13_lv_nmos w=0.5u l=0.3u
 xs2np rcn PHSB cmc VDD sg13_lv_pmos w=1u l=0.3u
 
+* half-size dummies on cmc, on the opposite phase
+* Near 0.83 V at ff the PMOS halves of xs2 hold most of the channel charge, which lands on cmc as
+* they open and left the output common mode 16 mV under VCM in the amplify phase.
+xd2pp cmc PHS cmc VDD sg13_lv_pmos w=0.5u l=0.3u
+xd2np cmc PHS cmc VDD sg13_lv_pmos w=0.5u l=0.3u
+xd2pn cmc PHSB cmc VSS sg13_lv_nmos w=0.5u l=0.3u
+
 * recharge to VCM and VBP while amplifying
 xs3pn rop PHA VCM VSS sg13_lv_nmos w=0.5u l=0.3u
 xs3pp rop PHAB VCM VDD sg13_lv_pmos w=1u l=0.3u

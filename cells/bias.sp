@@ -5,24 +5,33 @@ xpdp pdb PD VDD VDD sg13_lv_pmos w=1u l=0.13u
 xpdn pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * nmos reference, 20 uA from the pin
-* the resistor drop above the diode sets VBNC, so sinks sit about 0.2 V above VSS at every corner
+* the resistor drop above the diode sets the cascode level, so sinks sit about 0.2 V above VSS at every corner
 * l=22u moves 30 mV of headroom from the sinks to the cascodes for the lowest output level at ss
 * units of 25 um (5 fingers) at l=4u, 0.8 uA/um, copied by every OTA sink
 xrn IBIAS VBN VSS rppd w=0.5u l=22u b=0
 xn0c VBN IBIAS nref VSS sg13_lv_nmos w=7.5u l=1u ng=2
 xn0 nref VBN VSS VSS sg13_lv_nmos w=25u l=4u ng=5
-* VBNC is fed through a switch, so that its power-down clamp cannot take IBIAS away from the diode
-xrnc IBIAS vbnc_feed VSS rppd w=0.5u l=4u b=0
-xsnc vbnc_feed pdb VBNC VSS sg13_lv_nmos w=2u l=0.3u
 
 * pmos reference, 20 uA, cascoded like the OTA sources
 * units of 20 um (4 fingers) at l=0.5u, 1 uA/um, copied by every OTA tail and source
+* The cascode takes its gate from IBIAS and a switch under it opens in power-down, so VBP and VBPC
+* start back as soon as PD falls and no longer wait for VBNC. 40 uA brings them back faster after
+* power-down, but moves the start-up of the stage-1 CMFB from a rail at ff from 13 to 16 periods.
 xn1 nsnk VBN VSS VSS sg13_lv_nmos w=25u l=4u ng=5
-xn1c VBPC VBNC nsnk VSS sg13_lv_nmos w=7.5u l=1u ng=2
+xn1s nsw pdb nsnk VSS sg13_lv_nmos w=10u l=0.13u ng=2
+xn1c VBPC IBIAS nsw VSS sg13_lv_nmos w=7.5u l=1u ng=2
 * l=19u keeps the PMOS cascodes saturated at the top of the residue at ss_cold, and moves the output common mode up by about 7 mV
 xrp VBP VBPC VSS rppd w=0.5u l=19u b=0
 xp1c VBP VBPC pref VDD sg13_lv_pmos w=20u l=1u ng=4
 xp1 pref VBP VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4
+
+* cascode level, 40 uA through a copy of the nmos reference
+* Its own branch charges the 6 pF of NMOS cascode gates after power-down. Fed from IBIAS through
+* 2 kohm, they took 170 ns and the IBIAS current that the VBN diode needed.
+xp2 pvc VBP VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
+xp2c VBNC VBPC pvc VDD sg13_lv_pmos w=40u l=1u ng=8
+xrnc VBNC nvc VSS rppd w=0.5u l=11u b=0
+xn2 nvc nvc VSS VSS sg13_lv_nmos w=50u l=4u ng=10
 
 * power-down clamps
 * VBN stays biased, because IBIAS alone needs about 0.7 us to recharge the 40 pF of sink gates.
