@@ -106,7 +106,7 @@ Back-end common mode under VCM at ff
    The cmfb_startup row read 17 periods at ff from 0 V, because the back-end output common mode settled 16 mV under VCM and entered the 20 mV window late. The refresh switch on the control node (xs2) opens as the amplify phase begins. Near 0.83 V at ff its PMOS half holds most of the channel charge while its NMOS half is almost off, so the two don't cancel, and about 1.2 fC lands on cmc at every opening. The loop holds cmc where the sources carry their current, so that charge appears across the 30 fF sense capacitors and moved the outputs 20 mV down at the phase edge (stage 1 has twice the sense capacitance). Half-size dummies on cmc, driven by the opposite phase, now take the charge back. The back-end common mode at the end of the amplify phase reads 607 mV at ff (startup bench, schematic), and the row reads 14 periods at ff from 0 V.
 
 Bias lines slow after power-down
-   The slow wake above came from the bias lines. Power-down pulls VBP and VBPC toward VDD, and with the back-end PMOS cascodes at 80/2 um VBPC carries about 17 pF of gates. The 20 uA branch that brings them back had VBNC on its cascode gate, and VBNC was recharged from IBIAS through 2 kohm, so the branch waited for 6 pF of NMOS cascode gates while the VBN diode went short of current. VBP and VBPC took about 700 ns to return at tt, the PMOS cascodes stayed off, every OTA output sat near VSS for eight periods, and the refresh wrote the wrong VBP onto the sense capacitors. The branch's cascode now takes its gate from IBIAS and a switch under it opens in power-down, so VBP and VBPC start back as soon as PD falls, and VBNC has a 40 uA branch of its own through a copy of the NMOS reference. Runs of the settle, power-down and wake periods of the staircase plan read 660 ns at tt and 610 ns at ff. A 40 uA VBP branch gave 460 to 510 ns, but it moved the stage-1 CMFB start from a rail at ff from 13 to 16 periods, because the stage-1 refresh capacitors halve the remaining error only once a period.
+   The slow wake above came from the bias lines. Power-down pulls VBP and VBPC toward VDD, and with the back-end PMOS cascodes at 80/2 um VBPC carries about 17 pF of gates. The 20 uA branch that brings them back had VBNC on its cascode gate, and VBNC was recharged from IBIAS through 2 kohm, so the branch waited for 6 pF of NMOS cascode gates while the VBN diode went short of current. VBP and VBPC took about 700 ns to return at tt, the PMOS cascodes stayed off, every OTA output sat near VSS for eight periods, and the refresh wrote the wrong VBP onto the sense capacitors. The branch's cascode now takes its gate from IBIAS and a switch under it opens in power-down, so VBP and VBPC start back as soon as PD falls, and VBNC has a 40 uA branch of its own through a copy of the NMOS reference. The staircase bench (extracted stage 1) reads a wake of 660 ns at tt and 610 ns at ff. The common-mode phase margin of the back-end OTA in loop2 fell from 93.0 to 89.8 degrees (worst of tt, ss_cold and ff, schematic) with the new VBNC branch. A 40 uA VBP branch gave 460 to 510 ns, but it moved the stage-1 CMFB start from a rail at ff from 13 to 16 periods, because the stage-1 refresh capacitors halve the remaining error only once a period.
 
 Testbenches
 -----------
