@@ -15,6 +15,18 @@ vcmi vcmi_src 0 0.35
 rcmi vcmi_src vcmi 10
 xdcm vcm 0 cap_cmim w=30u l=30u
 xdci vcmi 0 cap_cmim w=30u l=30u
+
+* on-chip decoupling of the references, 21 pF each as in the converter
+* without it a 10 ohm source alone drives the ladder, and some ss and ss_cold runs stopped at a comparator decision
+* with a time step too small at vrefp
+xdrp1 vrefp 0 cap_cmim w=60u l=60u
+xdrp2 vrefp 0 cap_cmim w=60u l=60u
+xdrp3 vrefp 0 cap_cmim w=60u l=60u
+xdrp4 vrefp 0 cap_cmim w=60u l=60u
+xdrn1 vrefn 0 cap_cmim w=60u l=60u
+xdrn2 vrefn 0 cap_cmim w=60u l=60u
+xdrn3 vrefn 0 cap_cmim w=60u l=60u
+xdrn4 vrefn 0 cap_cmim w=60u l=60u
 vib ibias_src 0 {vdd}
 iib ibias_src ibias 20u
 vpd pd_src 0 0

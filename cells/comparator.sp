@@ -6,11 +6,22 @@ xtail tail CK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * input and reference pairs
 * l=0.5u lowers vth, so a gate at 0.35 V still conducts at ss_cold
-* 2 um2 each, because 4 um2 pairs added more kickback error than they removed in offset
-xinp left INP tail VSS sg13_lv_nmos w=4u l=0.5u ng=2
-xrefn left REFN tail VSS sg13_lv_nmos w=4u l=0.5u ng=2
-xinn right INN tail VSS sg13_lv_nmos w=4u l=0.5u ng=2
-xrefp right REFP tail VSS sg13_lv_nmos w=4u l=0.5u ng=2
+* 2 um2 each; the sizes match the offset of the earlier pairs without degeneration
+xinp left INP sinp VSS sg13_lv_nmos w=4u l=0.5u ng=2
+xrefn left REFN srefn VSS sg13_lv_nmos w=4u l=0.5u ng=2
+xinn right INN sinn VSS sg13_lv_nmos w=4u l=0.5u ng=2
+xrefp right REFP srefp VSS sg13_lv_nmos w=4u l=0.5u ng=2
+
+* source degeneration, about 1 kohm each
+* a pair without it is steered almost fully by the 250 mV of a flash threshold, so its threshold followed
+* the common-mode difference between the input and reference pairs twice over; the stage output sits up to
+* 40 mV below the taps at ff and the decision kicks it down by as much again
+* 1 kohm cut that flash shift from 92 to 36 mV (ff, nominal); 2 kohm gave 21 mV but a third more offset
+* 1 um wide for matching, so the resistors add little to the offset of the pairs
+xdinp sinp tail VSS rppd w=1u l=3.65u b=0
+xdrefn srefn tail VSS rppd w=1u l=3.65u b=0
+xdinn sinn tail VSS rppd w=1u l=3.65u b=0
+xdrefp srefp tail VSS rppd w=1u l=3.65u b=0
 
 * regenerative latch, minimum length for speed
 xnl outl outr left VSS sg13_lv_nmos w=2u l=0.13u

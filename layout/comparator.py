@@ -1,6 +1,6 @@
 import sys
 
-from drawing import Drawing, StdRow, Tap, dummy, mirrored, mos, parts, read_devices
+from drawing import Drawing, Res, StdRow, Tap, dummy, mirrored, mos, parts, read_devices
 
 devices = read_devices("cells/comparator.sp")
 drawing = Drawing("comparator")
@@ -9,11 +9,15 @@ pair = devices["xinp"]
 # input and reference pairs, cross-coupled over two rows with one centroid
 inp, inn, refn, refp = (parts(devices[name], 2) for name in ("xinp", "xinn", "xrefn", "xrefp"))
 # the track order alternates between the rows to even out the riser lengths
-orders = (["left", "right", "", "INP", "INN", "", "REFN", "REFP", "", "tail", "VSS"],
-          ["right", "left", "", "INN", "INP", "", "REFP", "REFN", "", "tail", "VSS"])
+orders = (["left", "right", "", "INP", "INN", "", "REFN", "REFP", "", "sinp", "sinn", "srefn", "srefp", "VSS"],
+          ["right", "left", "", "INN", "INP", "", "REFP", "REFN", "", "sinn", "sinp", "srefp", "srefn", "VSS"])
 for units, order in zip(((refn[0], inp[0], inn[0], refp[0]), (refp[1], inn[1], inp[1], refn[1])), orders):
     drawing.band([Tap("ptap1", "VSS"), dummy(pair, "VSS"), units[0], units[1], mirrored(units[2]), mirrored(units[3]),
                   dummy(pair, "VSS"), Tap("ptap1", "VSS")], order=order)
+
+# source degeneration in one row, mirror-symmetric, each pair's two resistors about the same centre
+drawing.band([Tap("ptap1", "VSS")] + [Res(devices[name]) for name in ("xdinp", "xdrefn", "xdrefp", "xdinn")] + [Tap("ptap1", "VSS")],
+             order=["sinp", "srefn", "srefp", "sinn", "", "tail", "VSS"])
 
 # clocked tail and latch nmos
 tail = parts(devices["xtail"], 2)
@@ -36,6 +40,6 @@ drawing.band([StdRow([
 ])], order=["outl", "outr", "", "setb", "resetb", "", "Q", "QB", "VSS", "VDD"])
 
 drawing.build(["INP", "INN", "REFP", "REFN", "CK", "Q", "QB", "VDD", "VSS"],
-              trunks={"left": ["left", "outl", "INP", "REFN"], "right": ["right", "outr", "INN", "REFP"],
+              trunks={"left": ["left", "outl", "INP", "REFN", "sinp", "srefn"], "right": ["right", "outr", "INN", "REFP", "sinn", "srefp"],
                       "centre": ["VSS", "tail", "CK", "VDD"]})
 drawing.write(*sys.argv[1:3])

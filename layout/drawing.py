@@ -303,6 +303,33 @@ class Cap:
         return [(self.nets[1], bottom_x, bottom_y, 3), (self.nets[0], island_x, bottom_y, 3)]
 
 
+class Res:
+    """an rppd resistor standing upright, its bottom end led out on the left and its top end on the right"""
+
+    def __init__(self, device):
+        self.params = {"w": "%gu" % device["w"], "l": "%gu" % device["l"], "b": "0"}
+        self.w = device["w"]
+        self.l = device["l"]
+        self.nets = device["nets"][:2]
+        self.active = self.l
+        self.below = 0.9
+        self.above = self.l + 0.7
+        self.width = self.w + 1.4
+
+    def draw(self, drawing, x0, y0):
+        cell = drawing.pcell("rppd", **self.params)
+        origin = x0 + 0.7
+        drawing.place(cell, origin, y0)
+        centre = origin + self.w / 2
+        points = []
+        for net, y, riser in ((self.nets[0], y0 + self.l + 0.28, x0 + self.width - RISER_FIRST),
+                              (self.nets[1], y0 - 0.28, x0 + RISER_FIRST)):
+            drawing.via(1, centre, y)
+            drawing.box(METAL[2], min(centre, riser) - 0.2, y - WIRE / 2, max(centre, riser) + 0.2, y + WIRE / 2)
+            points.append((net, riser, y, 2))
+        return points
+
+
 class StdRow:
     """sg13g2 cells abutted on shared rails, with the rails led out to one more slot on the right"""
 
