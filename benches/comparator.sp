@@ -17,8 +17,6 @@ xdcm vcm 0 cap_cmim w=30u l=30u
 xdci vcmi 0 cap_cmim w=30u l=30u
 
 * on-chip decoupling of the references, 21 pF each as in the converter
-* without it a 10 ohm source alone drives the ladder, and some ss and ss_cold runs stopped at a comparator decision
-* with a time step too small at vrefp
 xdrp1 vrefp 0 cap_cmim w=60u l=60u
 xdrp2 vrefp 0 cap_cmim w=60u l=60u
 xdrp3 vrefp 0 cap_cmim w=60u l=60u

@@ -97,10 +97,7 @@ Flash thresholds lost to kickback
    The flash comparators latch as P1 falls, when the stage-6 output is held only by its OTA and the CMFB capacitors. Their kickback pulled R6P and R6N down by 130 to 240 mV during the decision while the ladder held T2 and T6, so with only the flash on stage 6 the comparators at +/-Vref/2 never changed their decision within 127.5 mV of nominal. With the MDAC-sized load that stage 6 now drives they read +314.5 and -295.5 mV at tt, 64.5 mV from nominal, and the threshold row stays open until the comparator kicks back less.
 
 Flash thresholds spread by the common-mode difference
-   The flash thresholds at +/-Vref/2 read up to 118.5 mV from nominal (comparator bench, ff, 20 samples), spread outward by 30 to 40 %, and the back-end thresholds up to 64.5 mV. In the flash case at ff without mismatch, the extracted comparator read +352.5 and -335.5 mV on the real stage 6, +256.5 and -241.5 mV driven through 100 ohm at VCM, and +301.5 and -285.5 mV driven 38 mV below VCM, where the stage-6 output common mode ends its amplify phase at ff. During the decision the kickback pulls that output down by about 60 mV more, and the ladder taps by about 20 mV. A 4-input StrongARM compares f(INP) + f(REFN) with f(INN) + f(REFP); with 250 mV across each pair the low devices nearly cut off, so the threshold moves by up to twice the common-mode difference between the input and the reference pair. Each input device now has 1 kohm of rppd between its source and the tail, which keeps the pairs linear over that range: the real-stage flash case reads +286.5 and -285.5 mV (schematic, ff, no mismatch) against +341.5 and -341.5 mV without it. 2 kohm read +271.5 and -270.5 mV but gave stage 1 an rms threshold error of 13 mV over 8 samples at tt against 8 mV at 1 kohm. Input devices in the triode region (a Lewis-Gray latch) read +250.5 and -245.5 mV but up to 127 mV of offset over 6 samples at tt, because the latch's own mismatch is amplified by about 2 Vov / Vds of the input devices.
-
-Comparator bench runs stopped at a reference
-   Some ss and ss_cold runs of the comparator bench stopped at a comparator decision with a time step too small at vrefp, behind a 10 ohm source and no capacitance. The bench now decouples VREFP and VREFN with the converter's 21 pF each.
+   The flash thresholds at +/-Vref/2 read up to 118.5 mV from nominal (comparator bench, ff, 20 samples), spread outward by 30 to 40 %, and the back-end thresholds up to 64.5 mV. In the flash case at ff without mismatch, the extracted comparator read +352.5 and -335.5 mV on the real stage 6, +256.5 and -241.5 mV driven through 100 ohm at VCM, and +301.5 and -285.5 mV driven 38 mV below VCM, where the stage-6 output common mode ends its amplify phase at ff. During the decision the kickback pulls that output down by about 60 mV more, and the ladder taps by about 20 mV. A 4-input StrongARM compares f(INP) + f(REFN) with f(INN) + f(REFP); with 250 mV across each pair the low devices nearly cut off, so the threshold moves by up to twice the common-mode difference between the input and the reference pair. Each input device now has 1 kohm of rppd between its source and the tail, which keeps the pairs linear over that range: the real-stage flash case reads +286.5 and -285.5 mV (schematic, ff, no mismatch) against +341.5 and -341.5 mV without it. 2 kohm read +271.5 and -270.5 mV but gave stage 1 an rms threshold error of 13 mV over 8 samples at tt against 8 mV at 1 kohm. Input devices in the triode region (a Lewis-Gray latch) read +250.5 and -245.5 mV but up to 127 mV of offset over 6 samples at tt, because the latch's own mismatch is amplified by about 2 Vov / Vds of the input devices. Over 20 samples on the extracted comparator the flash now reads at most 67.5 mV at tt, 64.5 mV at ss, 71.5 mV at ss_cold and 80.5 mV at ff, the back end at most 24.5 mV and stage 1 at most 33.5 mV (ss), so the threshold row is still missed at ss_cold and ff; the drawn comparator carries about +8 mV of systematic offset that the schematic does not, and 1 of 20 runs at tt and ff and 2 at ss_cold stopped with a time step too small.
 
 Stage 6 ringing on a light load
    Stage 6 drove only the three flash comparators and overshot by about 35 % with a 6 ns ring at tt. It now drives a pair of cap_cmim the size of a back-end MDAC's input.
