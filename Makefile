@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 LAYOUT_CELLS = comparator stage1_ota stage1_mdac stage1_trim
 IMAGE_CELLS = comparator stage1_ota
 
-.PHONY: all deps test reset logic layout extracted layout-images signoff function staircase dnl blocks plots clean
+.PHONY: all deps test reset logic layout extracted layout-images signoff function staircase dnl blocks crossings plots clean
 
 all: test signoff
 
@@ -39,6 +39,24 @@ dnl: deps
 
 blocks: deps
 	$(SIGNOFF) sim $(CONFIG) settling loop1 trim loop2 gain comparator --corner tt
+
+# the block benches once at the crossings of the ranges, outside CI (doc/crossings.rst)
+# samples only where a mismatch row's nominal figure leaves less than half its margin
+CROSSINGS_CONFIG = crossings/crossings.toml
+CROSSINGS = ss_cold_hv,ff_hot_lv,ff_rc_wcs,ss_rc_bcs,sf_cold_hv
+CROSSINGS_JOBS ?= 2
+CROSSINGS_SIM = $(SIGNOFF) sim $(CROSSINGS_CONFIG) -j $(CROSSINGS_JOBS)
+
+# a missed or voided bench must not stop the others, so each line ignores its status
+crossings: deps extracted
+	$(SIGNOFF) validate $(CROSSINGS_CONFIG)
+	mkdir -p build/crossings
+	-$(CROSSINGS_SIM) settling loop1 trim loop2 gain ota_gain_curve comparator clockgen startup --corner $(CROSSINGS) --samples 0 --out build/crossings/nominal > build/crossings/nominal.log 2>&1
+	-$(CROSSINGS_SIM) loop1 --schematic --corner $(CROSSINGS) --samples 0 --out build/crossings/loop1_schematic > build/crossings/loop1_schematic.log 2>&1
+	-$(CROSSINGS_SIM) gain --corner $(CROSSINGS) --out build/crossings/gain_samples > build/crossings/gain_samples.log 2>&1
+	-$(CROSSINGS_SIM) trim --corner ss_cold_hv,ff_rc_wcs --out build/crossings/trim_samples > build/crossings/trim_samples.log 2>&1
+	-$(CROSSINGS_SIM) comparator --corner ff_hot_lv,ss_rc_bcs --out build/crossings/comparator_samples > build/crossings/comparator_samples.log 2>&1
+	grep -h "^row " build/crossings/*.log
 
 # the scripts rerun every time, because a patched copy can leave its GDS newer than its sources
 layout:
