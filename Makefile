@@ -46,6 +46,7 @@ CROSSINGS_CONFIG = crossings/crossings.toml
 CROSSINGS = ss_cold_hv,ff_hot_lv,ff_rc_wcs,ss_rc_bcs,sf_cold_hv
 CROSSINGS_JOBS ?= 2
 CROSSINGS_SIM = $(SIGNOFF) sim $(CROSSINGS_CONFIG) -j $(CROSSINGS_JOBS)
+CROSSINGS_RUNS = nominal loop1_schematic gain_samples trim_samples comparator_samples
 
 # a missed or voided bench must not stop the others, so each line ignores its status
 crossings: deps extracted
@@ -56,7 +57,7 @@ crossings: deps extracted
 	-$(CROSSINGS_SIM) gain --corner $(CROSSINGS) --out build/crossings/gain_samples > build/crossings/gain_samples.log 2>&1
 	-$(CROSSINGS_SIM) trim --corner ss_cold_hv,ff_rc_wcs --out build/crossings/trim_samples > build/crossings/trim_samples.log 2>&1
 	-$(CROSSINGS_SIM) comparator --corner ff_hot_lv,ss_rc_bcs --out build/crossings/comparator_samples > build/crossings/comparator_samples.log 2>&1
-	grep -h "^row " build/crossings/*.log
+	grep -h "^row " $(CROSSINGS_RUNS:%=build/crossings/%.log)
 
 # the scripts rerun every time, because a patched copy can leave its GDS newer than its sources
 layout:

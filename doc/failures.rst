@@ -102,6 +102,9 @@ Stage 6 ringing on a light load
 Slower wake after the slewing repair
    The staircase bench at tt read a wake of 510 ns with the former back-end OTA and 910 ns after its tail went to 80 uA, with the codes held at 191 for six periods and then creeping to 242 over ten more. At ss_cold the codes settle only at the end of the 20-period window, so the wake row is missed there and listed. Refresh capacitors of 0.4 or 1.0 of the sense capacitors gave 960 and 910 ns at tt. Open.
 
+Misses at the crossings of the ranges
+   The block benches at the crossings (doc/crossings.rst) miss three rows, each for a cause that already misses at a corner of the lock. The back-end gain row reads 1.54 % at ff, 1.14 V, 85 C and 1.79 % at ss, 1.14 V, 85 C with bcs passives (10 samples), where the back-end OTA has 46.6 and 44.4 dB. The flash threshold reads 107.5 mV at sf, 1.26 V, -20 C without mismatch. From a control node at 0 V the back-end common mode needs 16 to 18 periods at ff, 1.14 V, 85 C, at ff, 1.26 V, -20 C with wcs passives and at sf, 1.26 V, -20 C. None of the cells concerned was changed, and the rows stay open.
+
 Testbenches
 -----------
 
