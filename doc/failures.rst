@@ -111,6 +111,9 @@ Back-end common mode under VCM at ff
 Bias lines slow after power-down
    The slow wake above came from the bias lines. Power-down pulls VBP and VBPC toward VDD, and with the back-end PMOS cascodes at 80/2 um VBPC carries about 17 pF of gates. The 20 uA branch that brings them back had VBNC on its cascode gate, and VBNC was recharged from IBIAS through 2 kohm, so the branch waited for 6 pF of NMOS cascode gates while the VBN diode went short of current. VBP and VBPC took about 700 ns to return at tt, the PMOS cascodes stayed off, every OTA output sat near VSS for eight periods, and the refresh wrote the wrong VBP onto the sense capacitors. The branch's cascode now takes its gate from IBIAS and a switch under it opens in power-down, so VBP and VBPC start back as soon as PD falls, and VBNC has a 40 uA branch of its own through a copy of the NMOS reference. The staircase bench (extracted stage 1) reads a wake of 660 ns at tt and 610 ns at ff. The common-mode phase margin of the back-end OTA in loop2 fell from 93.0 to 89.8 degrees (worst of tt, ss_cold and ff, schematic) with the new VBNC branch. A 40 uA VBP branch gave 460 to 510 ns, but it moved the stage-1 CMFB start from a rail at ff from 13 to 16 periods, because the stage-1 refresh capacitors halve the remaining error only once a period.
 
+Misses at the crossings of the ranges
+   The block benches at the crossings (doc/crossings.rst) miss three rows, each for a cause that already misses at a corner of the lock. The back-end gain row reads 1.54 % at ff, 1.14 V, 85 C and 1.79 % at ss, 1.14 V, 85 C with bcs passives (10 samples), where the back-end OTA has 46.6 and 44.4 dB. The flash threshold reads 107.5 mV at sf, 1.26 V, -20 C without mismatch. From a control node at 0 V the back-end common mode needs 16 to 18 periods at ff, 1.14 V, 85 C, at ff, 1.26 V, -20 C with wcs passives and at sf, 1.26 V, -20 C. None of the cells concerned was changed, and the rows stay open.
+
 Testbenches
 -----------
 
