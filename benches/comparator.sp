@@ -167,6 +167,11 @@ xtap5 t5 0 cparasitic c=240f
 * a 10 Gohm shunt on every node lets the operating point converge at ss_cold
 .option rshunt=1e10
 
+* gear integration for this bench: with trap, Newton diverged at some comparator decisions (in the rppd of
+* the degeneration first, then the ladder) and the run stopped with a time step too small, reported at
+* vrefp or vrefn, in 5 of 80 runs; gear ran all of them, at about 14 % more Newton iterations
+.option method=gear
+
 .nodeset v(vbn)=0.33 v(vbnc)=0.59 v(vbp)=0.74 v(vbpc)=0.49
 .save v(vdd) v(q0) v(q1)
 
@@ -190,6 +195,9 @@ while stage le 3
   if stage gt 1
     alterparam stage = $&stage
     reset
+    * the operating points with the back-end OTA fail Newton and gmin stepping at every corner and end in
+    * source stepping, so they go there at once: 230 Newton iterations in place of about 3,000, same solution
+    option noopiter gminsteps=0
   end
   let count = 2
   let first = 2 * stage - 2

@@ -41,7 +41,7 @@ The back-end OTA's open-loop gain against output level is plotted in `doc/img/ba
 
 The project needs `signoff` (the sign-off command installed on the machine), ngspice 45 with libngspice, Icarus Verilog and Python 3 with numpy and pytest; the Makefile installs the Python packages when they are missing. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-Run the whole converter at the typical corner (trim, confirmation and a 64-sample sine):
+Run the whole converter at the typical corner (trim and a 64-sample sine):
 
     make function
 
@@ -107,7 +107,9 @@ The planted fault layout_tail_via leaves out one via of the OTA's tail and is ca
 
 ## Simulation time
 
-The whole-converter benches take the bias levels from a first operating point with PD low, start the transient with every CMFB control node at VBP and every OTA output at VCM, hold PD high for the first 0.1 ns to clear the logic, and run six periods before the trim. The former start from an operating point under PD needed 16 periods and cost as many Newton iterations as about 45 later ones. The solver is method=trap with KLU (about 25 % fewer iterations than gear at equal residues, and a faster factorisation), the maximum step is 1 ns, and the node shunt is 1e11 ohm. The force multiplexer sits in stage 1 only, which took 210 MOS out of the back end. Counted by ngspice (`rusage all`) on 14 periods at tt, a period costs about 1,000 Newton iterations.
+The whole-converter benches take the bias levels from a first operating point with PD low, start the transient with every CMFB control node at VBP and every OTA output at VCM, hold PD high for the first 0.1 ns to clear the logic, and run six periods before the trim. The solver is method=trap with KLU, reltol 1e-3, a maximum step of 1 ns and a node shunt of 1e11 ohm. Counted by ngspice (`rusage all`) on 22 periods at tt, a period costs about 980 Newton iterations and 164 accepted time points; the 3 ns after each of the two clock edges take about 80 % of the iterations (about 390 each, at 5.6 iterations a point), the quiet parts of the phases about 3 a point at the 1 ns maximum step.
+
+Run lengths: the staircase and function benches pick the trim code as a tester does and leave its confirmation to the dnl bench (87 and 96 periods in place of 103 and 112); the dnl bench runs its coarse search while the trim words come out of the pipeline and its confirmation while the coarse words do (107 periods in place of 117); the trim bench warms up for six periods in place of eight (26 periods, step_error_pct within 0.003 % of eight at tt and ss_cold). The comparator bench integrates with gear, which runs the comparator decisions that stopped trap with a time step too small, and starts the back-end and flash operating points with source stepping at once. Tried and dropped, with their records in doc/failures.rst: reltol 2e-3 (14 % fewer iterations, equal codes, residues within 0.06 mV) and trtol 14 (12 % fewer), which each stopped the dnl bench at ss in the clock generator, and one trim zero for all sixteen codes.
 
 The CI run took 2,186 s of wall time on eight cores and about 15,000 CPU-seconds, measured per run folder by `scripts/cpu_table.py` (a run is one ngspice thread, and the cores were not oversubscribed). The plan's budget for this point is 11,000, which is not met, and a machine of two cores would need about two hours, at CI's limit (listed as cpu-budget in `signoff/pending`). An earlier clean-clone run, with other simulations sharing the machine, counted about 21,000.
 
@@ -128,4 +130,4 @@ The whole-converter runs printed 9.3 to 10.0 s of CPU per 50 ns period (`sec_per
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet (the real-number model, the tracking bench, the OpenROAD flow, the logic bench, two planted faults, the crossings run and the datasheet), and the CPU budget. The design review of the plan and its status is in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.rst`.
+`signoff/pending` lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet (the real-number model, the tracking bench, the OpenROAD flow, the logic bench, two planted faults, the crossings run and the datasheet), and the CPU budget. The block benches were run once outside CI at the crossings of the specification's ranges (`make crossings`, record in `doc/crossings.rst`), on the design before the back-end CMFB dummies, the bias-line restart and the comparator's source degeneration; their misses are listed under crossings in `signoff/pending`. The design review of the plan and its status is in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.rst`.
