@@ -217,9 +217,11 @@ while stage le 3
   let below = 0 * level
   let decision = 0 * level
 
-  * the comparators take turns, eight bisection steps each, after period 0 has settled the ladder and the cmfb
+  * the comparators take turns, seven bisection steps each (64 mV down to 1 mV, so each threshold is found within
+  * 1 mV, against the row's 70 mV; an eighth step halved that for an eighth more periods), after period 0 has
+  * settled the ladder and the cmfb
   * the level changes 32 ns into each period, after the latch and well ahead of the next sampling edge
-  let periods = 8 * count
+  let periods = 7 * count
   let old = level[0]
   alter vold dc = $&old
   alter vnew dc = $&old
@@ -280,7 +282,7 @@ while stage le 3
 end
 
 * thresholds
-* a comparator that never changed its decision has its threshold beyond 127.5 mV from nominal, so its case
+* a comparator that never changed its decision has its threshold beyond 127 mV from nominal, so its case
 * and the worst figure are left out
 let threshold = level_all * 1000
 let error = abs(level_all - nominal_all) * 1000

@@ -191,6 +191,15 @@ class Run:
         began = time.process_time()
         self.spice.finish()
         self.seconds += time.process_time() - began
+        self.counters = self.spice.counters()
+
+    def report_cost(self):
+        """CPU seconds and ngspice's own counters per period; the counters don't move with the machine's load."""
+        periods = len(self.plan.samples)
+        print(f"sec_per_period = {self.seconds / periods:.3f}")
+        print(f"newton_per_period = {self.counters['Transient iterations'] / periods:.1f}")
+        print(f"points_per_period = {self.counters['Accepted timepoints'] / periods:.1f}")
+        print(f"rejected_per_period = {self.counters['Rejected timepoints'] / periods:.1f}")
 
     def set_trim(self, code):
         self.trim_code = code
@@ -307,7 +316,7 @@ def staircase_bench(environment, folder):
     print(f"trim_code = {picked}")
     print(f"trim_measured_pct = {100 * (np.mean(measured) / 64 - 1):.4f}")
     print(f"error_lsb = {staircase.staircase_error(outputs).worst_lsb:.4f}")
-    print(f"sec_per_period = {run.seconds / len(plan.samples):.3f}")
+    run.report_cost()
     wake = [codes[sample][0] for sample in plan.marks["wake"]]
     print("wake codes: " + " ".join(map(str, wake)))
     try:
@@ -343,7 +352,7 @@ def function_bench(environment, folder):
     print(f"sndr_db = {spectrum.spectrum(outputs, cycles).sndr_db:.2f}")
     sine = plan.marks["sine"]
     print(f"power_mw = {1e3 * run.energy(sine[0], sine[-1]):.4f}")
-    print(f"sec_per_period = {run.seconds / len(plan.samples):.3f}")
+    run.report_cost()
 
 
 def dnl_plan(threshold):
@@ -390,7 +399,7 @@ def dnl_bench(environment, folder):
     print(f"trim_residual_pct = {abs(confirm(run, codes)):.4f}")
     print(f"transition_mv = {1e3 * (low + high) / 2:.2f}")
     print(f"dnl_lsb = {result.worst_lsb:.4f}")
-    print(f"sec_per_period = {run.seconds / len(plan.samples):.3f}")
+    run.report_cost()
 
 
 def main():

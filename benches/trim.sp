@@ -1,14 +1,24 @@
 stage-1 reference step over the sixteen trim codes
 .include levels/stage1.sp
-.include levels/backend_stage.sp
 
-* stage 1 with stage 2 as its load
+* stage 1 with the sampling side of stage 2 as its load
 xbias ibias pd vbp vbpc vbnc vbn vdd 0 bias
 xlad vrefp vrefn pd t1 t2 t3 t4 t5 t6 t7 vdd 0 ladder
 xs1 vinp vinn r1p r1n vrefp vrefn vcm vcmi t5 t3 p1 p1b p1e p2 p2b ck1 test f1 f0 trim0 trim1 trim2 trim3 vbp vbpc vbnc vbn pd d1h d1l vdd 0 stage1
-xs2 r1p r1n r2p r2n vrefp vrefn vcm vcmi t5 t3 p2 p2b p2e p1 p1b ck2 vbp vbpc vbnc vbn pd d2h d2l vdd 0 backend_stage
-xl3p r2p 0 cap_cmim w=8.1u l=8.1u
-xl3n r2n 0 cap_cmim w=8.1u l=8.1u
+
+* stage 2 samples r1 on p2 through its own MDAC and holds its comparators' gates on r1, as in the converter.
+* Its OTA, decision cell and comparator latches act only after stage 1's residue is read, 1 ns before the end
+* of its amplify phase, so the OTA is left out (its outputs go to VCM through 10 kohm, its summing nodes sit on
+* VCMI while sampling), the middle reference is selected in every amplify phase of stage 2, and the comparators stay in reset with CK low.
+* Against the whole stage 2 at tt this took 38 % less CPU time (34.8 s against 55.9 s) and 10 % fewer Newton
+* iterations, and moved step_error_pct from 0.0660 % to 0.0640 % and every residue by less than 0.05 mV.
+xs2 r1p r1n x2p x2n r2p r2n vrefp vrefn vcm vcmi p2 p2b p2e p1 p1b 0 vdd p1 p1b 0 vdd vdd 0 backend_mdac
+rs2p r2p vcm 10k
+rs2n r2n vcm 10k
+xs2h r1p r1n t5 t3 0 q2h q2hb vdd 0 comparator
+xs2l r1p r1n t3 t5 0 q2l q2lb vdd 0 comparator
+xw2p x2p 0 cparasitic c=3f
+xw2n x2n 0 cparasitic c=3f
 
 * references and bias from the bench, decoupled on chip
 vdd vdd 0 {vdd}
@@ -39,7 +49,6 @@ vp2 sp2 0 pulse(0 {vdd} 30.45n 0.1n 0.1n 23.9n 50n)
 vp2b sp2b 0 pulse({vdd} 0 30.45n 0.1n 0.1n 23.9n 50n)
 vp2e sp2e 0 pulse(0 {vdd} 30.45n 0.1n 0.1n 23.45n 50n)
 vck1 sck1 0 pulse({vdd} 0 5.5n 0.1n 0.1n 23.9n 50n)
-vck2 sck2 0 pulse({vdd} 0 30.5n 0.1n 0.1n 23.9n 50n)
 rp1 sp1 p1 100
 rp1b sp1b p1b 100
 rp1e sp1e p1e 100
@@ -47,7 +56,6 @@ rp2 sp2 p2 100
 rp2b sp2b p2b 100
 rp2e sp2e p2e 100
 rck1 sck1 ck1 100
-rck2 sck2 ck2 100
 xwp1 p1 0 cparasitic c=30f
 xwp2 p2 0 cparasitic c=30f
 xwp1b p1b 0 cparasitic c=30f
@@ -55,7 +63,7 @@ xwp2b p2b 0 cparasitic c=30f
 
 * the operating point runs with every OTA on and the CMFB sense capacitors charged as in steady state
 * the control nodes have no DC path, so their start is vdd - 0.47 V, within 55 mV of VBP at every corner
-.ic v(xs1.xota.cmc)={vdd - 0.47} v(xs2.xota.cmc)={vdd - 0.47} v(r1p)=0.6 v(r1n)=0.6 v(r2p)=0.6 v(r2n)=0.6
+.ic v(xs1.xota.cmc)={vdd - 0.47} v(r1p)=0.6 v(r1n)=0.6
 
 * six warm-up samples, then four groups of five: D1 forced to 0, then to +1 at four codes
 * six warm-up samples in place of eight moved step_error_pct by under 0.003 % at tt and ss_cold (nominal runs)
@@ -85,6 +93,7 @@ rinn sinn vinn 100
 .tran 1n 1306n 0 1n
 .control
 run
+rusage all
 let out = v(r1p) - v(r1n)
 let steps = vector(16)
 let zeros = vector(4)

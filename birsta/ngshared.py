@@ -24,6 +24,10 @@ FATAL = re.compile(r"(?i)^(stderr )?(error\b|fatal\b)|timestep too small|simulat
                    r"unable to open|undefined parameter|could not find a valid modelname|no such command")
 
 
+# a counter line of rusage, 'Transient iterations = 17404'
+COUNTER = re.compile(r"^([A-Za-z][A-Za-z ]*[a-z]) = ([0-9.eE+-]+)\s*$")
+
+
 class Session:
     """One libngspice instance. Only one can exist in a process, because the library keeps global state."""
 
@@ -93,3 +97,18 @@ class Session:
         self.command("delete all")
         self.command("resume")
         self.flush()
+
+    def counters(self):
+        """ngspice's counters of the run so far (rusage all), by name."""
+        mark = len(self.lines)
+        self.command("rusage all")
+        self.flush()
+        found = {}
+        for line in self.lines[mark:]:
+            match = COUNTER.match(line.removeprefix("stdout ").strip())
+            if match:
+                found[match.group(1)] = float(match.group(2))
+        for name in ("Transient iterations", "Accepted timepoints", "Rejected timepoints"):
+            if name not in found:
+                raise SimulationError(f"rusage printed no '{name}'; see {self.log_path}")
+        return found
