@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 LAYOUT_CELLS = comparator stage1_ota stage1_mdac stage1_trim
 IMAGE_CELLS = comparator stage1_ota
 
-.PHONY: all deps test reset logic layout extracted layout-images signoff function staircase dnl blocks crossings plots clean
+.PHONY: all deps test reset logic flow logic-image layout extracted layout-images signoff function staircase dnl blocks crossings plots clean
 
 all: test signoff
 
@@ -27,6 +27,13 @@ logic: deps
 
 test: deps logic
 	$(PYTHON) -m pytest -q tests
+
+# the logic through the kit's OpenROAD flow, slow and fast corners, in build/flow
+flow:
+	$(PYTHON) scripts/flow.py
+
+logic-image:
+	$(KLAYOUT_PYTHON) scripts/logic_layout_image.py build/flow/results/ihp-sg13g2/birsta_logic/base/6_final.gds doc/img/logic_layout.png
 
 function: deps
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
