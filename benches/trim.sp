@@ -9,9 +9,10 @@ xs1 vinp vinn r1p r1n vrefp vrefn vcm vcmi t5 t3 p1 p1b p1e p2 p2b ck1 test f1 f
 * stage 2 samples r1 on p2 through its own MDAC and holds its comparators' gates on r1, as in the converter.
 * Its OTA, decision cell and comparator latches act only after stage 1's residue is read, 1 ns before the end
 * of its amplify phase, so the OTA is left out (its outputs go to VCM through 10 kohm, its summing nodes sit on
-* VCMI while sampling), the middle reference is selected in every amplify phase of stage 2, and the comparators stay in reset with CK low.
-* Against the whole stage 2 at tt this took 38 % less CPU time (34.8 s against 55.9 s) and 10 % fewer Newton
-* iterations, and moved step_error_pct from 0.0660 % to 0.0640 % and every residue by less than 0.05 mV.
+* VCMI while sampling), the middle reference is selected in every amplify phase of stage 2, and the comparators
+* stay in reset with CK low. Against the whole stage 2 at tt, both on trap, this took 38 % less CPU time (34.8 s
+* against 55.9 s, fewer devices to evaluate), and moved step_error_pct from 0.0660 % to 0.0640 % and every
+* residue by less than 0.05 mV.
 xs2 r1p r1n x2p x2n r2p r2n vrefp vrefn vcm vcmi p2 p2b p2e p1 p1b 0 vdd p1 p1b 0 vdd vdd 0 backend_mdac
 rs2p r2p vcm 10k
 rs2n r2n vcm 10k
@@ -90,6 +91,10 @@ rinp sinp vinp 100
 rinn sinn vinn 100
 
 .save v(r1p) v(r1n)
+* gear, because with trap 2 of 10 mismatch runs at ff with wcs passives (a crossing of the ranges) stopped with a
+* time step too small as the stage-1 comparators latched; gear ran them at about 6 % more Newton iterations at tt,
+* with every residue within 0.01 mV of trap's
+.option method=gear
 .tran 1n 1306n 0 1n
 .control
 run

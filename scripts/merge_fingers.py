@@ -3,7 +3,8 @@
 Magic lists every finger of a multi-finger MOS as a device of its own, which multiplies the devices that a
 transient evaluates (350 in place of 29 in the stage-1 OTA). Fingers with the same gate, bulk, model and
 length between the same two nets are one device with the summed width, ng equal to their count, and the
-summed junction areas and perimeters. Wiring capacitances and every other line pass through unchanged.
+summed junction areas and perimeters. A dummy with all four terminals on one net carries no current and holds
+no charge between two nodes, so it is left out. Wiring capacitances and every other line pass through unchanged.
 
 With the cell's schematic given, a device whose model and nets match exactly one schematic device, and no
 other extracted device, takes that device's name, so that a testbench can reach it as in the schematic.
@@ -71,6 +72,8 @@ def merge(text):
         device = parse_device(line, index) if line[:1] in "xX" else None
         if device is None:
             order.append(line)
+            continue
+        if len({device["drain"], device["gate"], device["source"], device["bulk"]}) == 1:
             continue
         ends = tuple(sorted((device["drain"], device["source"])))
         key = (device["gate"], device["bulk"], device["model"], device["parameters"]["l"]) + ends

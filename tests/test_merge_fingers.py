@@ -98,3 +98,12 @@ def test_ambiguous_matches_keep_their_names():
     named = devices(schematic_names(merge(NETLIST), SCHEMATIC))
     assert "X0" in named and "X4" in named
     assert "xleft" not in named and "xlong" not in named
+
+
+def test_dummy_on_one_net_is_left_out_and_a_tied_device_is_kept():
+    text = NETLIST.replace("Cw0 A B 1e-15", "X6 VSS VSS VSS VSS sg13_lv_nmos w=4u l=0.5u\n"
+                           "X7 VSS VSS A VSS sg13_lv_nmos w=4u l=0.5u\nCw0 A B 1e-15")
+    merged = devices(merge(text))
+    assert "X6" not in merged
+    # gate and source tied off but the drain on a signal net: its junction still loads A
+    assert merged["X7"][1:5] == ["VSS", "VSS", "A", "VSS"]
