@@ -185,4 +185,11 @@ One trim zero for every code
    A trim bench with one D1 = 0 residue before the sixteen codes and one after them, interpolated in time, read 0.103 % at ss_cold against 0.089 % for the bench with a zero before each four codes (nominal runs), because the D1 = 0 residue after code 15 sat 0.13 mV above the one after code 0: the zero depends on the code at that level, so it is not drift. The bench keeps a zero for each four codes and runs six warm-up periods in place of eight, which moved step_error_pct by under 0.003 % at tt and ss_cold.
 
 Looser solver tolerances stop the converter at ss
-   reltol = 2e-3 took 14 % fewer Newton iterations on 22 periods of the whole converter at tt, with equal codes, stage-1 residues within 0.06 mV and trim residues within 0.01 mV, and trtol = 14 took 12 % fewer. Both stopped the dnl bench at ss (transition +1) with a time step too small at a node of the clock generator (p1e_n at 3.03 us, clk_inv at 2.13 us), where reltol = 1e-3 runs through; itl4 = 30 beside reltol = 2e-3 stopped at the same point. The converter keeps reltol = 1e-3 and trtol = 7.
+   reltol = 2e-3 took 14 % fewer Newton iterations on 22 periods of the whole converter at tt, with equal codes, stage-1 residues within 0.06 mV and trim residues within 0.01 mV, and trtol = 14 took 12 % fewer. Both stopped the dnl bench at ss (transition +1) with a time step too small at a node of the clock generator (p1e_n at 3.03 us, clk_inv at 2.13 us), where reltol = 1e-3 runs through; itl4 = 30 beside reltol = 2e-3 stopped at the same point, and chgtol = 1e-13 stopped the tt staircase at clk_inv. trtol = 10 took 5.5 % fewer iterations on the tt staircase with equal codes and ran the dnl bench at ss, so the benches run reltol = 1e-3 and trtol = 10. The comparator bench keeps trtol = 7, because 10 moved a stage-1 threshold at tt by one 4 mV bisection step.
+
+Trim load with its middle reference always on
+   The first trim bench with only the sampling side of stage 2 as load held the back-end MDAC's middle-reference switches on in both phases. In stage 2's sampling phase they tied its sampling capacitors to VCM beside stage 1's output, and the D1 = 0 residue read 0.135 V where 0.197 V is right. The middle reference is now selected by stage 2's amplify phase, as the decision cell does it, and the residues are within 0.05 mV of the bench with the whole stage 2.
+
+Trim bench stopped at a crossing on trap
+   With the lighter load, 2 of 10 mismatch runs of the trim bench at ff with wcs passives (1.26 V, -20 C) stopped with a time step too small as the stage-1 comparators latched at 579.8 ns. method=gear ran every sample there, at about 6 % more Newton iterations at tt and with the residues within 0.01 mV of trap's, and the bench now runs gear.
+
