@@ -48,14 +48,14 @@ Configuration
      - bcs
      - bcs
 
-The first four are the crossings that the specification names: slow and cold at the high supply, fast and hot at the low supply, and the passives against the transistors on either side. sf_cold_hv is added because it gave the flash comparators their largest threshold error, 107.5 mV without mismatch against 102.5 mV at the lock's ff corner and 87.5 mV at fs_cold_hv (comparator bench, ``--samples 0``). The comparator's input, reference and tail devices are NMOS and its reset devices PMOS, and slow NMOS with fast PMOS at cold and the high supply moved the flash most. The other skewed corners tried (fs_cold_hv, sf_hot_lv, fs_hot_lv, see Skewed process) were not worse than the five above for any block.
+The first four are the crossings that the specification names: slow and cold at the high supply, fast and hot at the low supply, and the passives against the transistors on either side. sf_cold_hv is added because, on the design before the comparator's source degeneration, it gave the flash comparators their largest threshold error, 107.5 mV without mismatch against 102.5 mV at the lock's ff corner and 87.5 mV at fs_cold_hv (comparator bench, ``--samples 0``). The comparator's input, reference and tail devices are NMOS and its reset devices PMOS, and slow NMOS with fast PMOS at cold and the high supply moved the flash most. The other skewed corners tried (fs_cold_hv, sf_hot_lv, fs_hot_lv, see Skewed process) were not worse than the five above for any block.
 
 Benches run without mismatch (``--samples 0``), except where a mismatch row's nominal figure left less than half its margin: gain at every crossing (10 samples, about 7 CPU-seconds a run), trim at ss_cold_hv and ff_rc_wcs (10 samples), and comparator at ff_hot_lv and ss_rc_bcs (20 samples). Where the nominal figure already misses, samples were not run. The whole-converter benches (function, staircase, dnl) are not block benches and were not run. The bias cell is in every bench.
 
 Results
 -------
 
-Run: ``make crossings`` at commit c4bf4fa on 2026-12-22. The figures are the worst of the run at each crossing, nominal unless the row says samples. A figure in bold misses its row.
+Run: ``make crossings`` at commit 8c2d483 on 2026-12-22, with the trim bench then on trap and the comparator's layout dummy still in its merged extraction (the draws of the mismatch samples follow the device list, so they differ from later runs). The figures are the worst of the run at each crossing, nominal unless the row says samples. A figure in bold misses its row.
 
 .. list-table::
    :header-rows: 1
@@ -70,101 +70,101 @@ Run: ``make crossings`` at commit c4bf4fa on 2026-12-22. The figures are the wor
      - sf_cold_hv
    * - settling (settling), mV
      - at most 2
-     - 0.145
-     - 0.301
-     - 0.159
-     - 0.306
-     - 0.128
+     - 0.127
+     - 0.308
+     - 0.100
+     - 0.266
+     - 0.089
    * - stage1_residue (settling), %
      - -0.5 to 3.25
      - 0.87
-     - 2.05
+     - 2.00
      - 0.85
-     - 3.09
+     - **3.28**
      - 1.00
    * - ota1_pm_dm (loop1, schematic), deg
      - at least 55
      - 86.9
-     - 74.5
+     - 75.0
      - 83.7
-     - 74.9
-     - 81.1
+     - 74.3
+     - 80.9
    * - ota1_pm_cm (loop1, schematic), deg
      - at least 55
-     - 102.7
-     - 105.2
-     - 100.5
-     - 114.2
-     - 100.3
+     - 108.1
+     - 112.9
+     - 106.8
+     - 109.5
+     - 109.8
    * - trim_step (trim), nominal, %
      - at most 0.125
      - 0.105
-     - 0.027
-     - 0.106
+     - 0.034
+     - 0.096
+     - 0.017
      - 0.021
-     - 0.029
    * - trim_step (trim), 10 samples, %
      - at most 0.125
-     - 0.111
+     - 0.117
      -
-     - 0.111
+     - 0.108 of 8, two runs void; 0.108 on gear (samples 1 to 6)
      -
      -
    * - ota2_pm_dm (loop2), deg
      - at least 55
-     - 71.4
-     - 65.1
+     - 71.3
+     - 65.3
      - 70.9
-     - 65.1
+     - 64.9
      - 68.2
    * - ota2_pm_cm (loop2), deg
      - at least 55
-     - 95.1
-     - 95.9
-     - 94.0
-     - 100.3
-     - 93.5
+     - 87.6
+     - 92.8
+     - 87.2
+     - 93.8
+     - 90.7
    * - gain (gain), nominal, %
      - at most 1
-     - 0.73
-     - **1.30**
+     - 0.71
+     - **1.31**
+     - 0.72
+     - **1.66**
      - 0.75
-     - **1.56**
-     - 0.76
    * - gain (gain), 10 samples, %
      - at most 1
-     - 0.87
-     - **1.54**
-     - 0.91
-     - **1.79**
-     - 0.90
+     - 0.82
+     - **1.44**
+     - 0.83
+     - **1.81**
+     - 0.85
    * - backend_a0 (ota_gain_curve, stretch), dB
      - at least 55
      - **51.9**
-     - **46.6**
+     - **46.7**
      - **52.1**
-     - **44.4**
+     - **44.0**
      - **51.9**
    * - threshold (comparator), nominal, mV
      - at most 70
-     - **78.5**
-     - 45.5
-     - **87.5**
-     - 40.5
-     - **107.5**
+     - 27
+     - 27
+     - 19
+     - 21
+     - 27
    * - threshold (comparator), 20 samples, mV
      - at most 70
      -
-     - 64.5
+     - 47
      -
-     - 55.5 of 19, one run void
+     - 49 of 19, one run void
      -
    * - clock_gap_min (clockgen), ns
      - at least 0.7
      - 1.088
      - 0.963
      - 0.769
-     - 1.410
+     - 1.411
      - 0.869
    * - clock_gap_max (clockgen), ns
      - at most 1.5
@@ -189,39 +189,41 @@ Run: ``make crossings`` at commit c4bf4fa on 2026-12-22. The figures are the wor
      - 0.376
    * - cmfb_startup (startup), periods from 0 V and from VDD
      - at most 15
-     - 13, 7
-     - **18**, 7
-     - **16**, 7
-     - 15, 7
-     - **16**, 8
+     - 12, 8
+     - **16**, 12
+     - 12, 7
+     - **16**, 13
+     - 14, 7
 
-The comparator figure is the worst of its three cases. At the crossings where it misses, the flash sets it, while stage 1 reads at most 11.5 mV and the back end at most 40.5 mV without mismatch, and 28.5 and 36.5 mV with 20 samples.
+The comparator figure is the worst of its three cases. Without mismatch the flash sets it at four crossings and the back end at ff_hot_lv (27 mV); with 20 samples stage 1 reads at most 47 mV, the back end 43 mV and the flash 45 mV at ff_hot_lv. The source degeneration of the comparator took the flash from 78.5 to 107.5 mV down to 19 to 27 mV at the crossings where it missed before.
 
 Misses
 ------
 
-No block stopped working at a crossing. The rows below miss, each for a cause that also misses at a corner of the lock, so they are listed rather than kept as new rows, and none of the cells concerned was changed here.
+No block stopped working at a crossing. The rows below miss. None of them is a new row, and none of the cells concerned was changed here.
 
 gain
-   1.54 % at ff_hot_lv and 1.79 % at ss_rc_bcs (worst of 10 samples), 1.30 % and 1.56 % without mismatch. The back-end OTA's gain at +/-0.175 V per side is 46.6 and 44.4 dB there (ota_gain_curve), against 51.9 to 52.1 dB at the cold crossings, so the miss follows the temperature and the low supply and not the process. It is the miss already listed at ss (1.74 %), and its fix lies in the back-end OTA.
+   1.44 % at ff_hot_lv and 1.81 % at ss_rc_bcs (worst of 10 samples), 1.31 % and 1.66 % without mismatch. The back-end OTA's gain at +/-0.175 V per side is 46.7 and 44.0 dB there (ota_gain_curve), against 51.9 to 52.1 dB at the cold crossings, so the miss follows the temperature and the low supply and not the process. It is the miss already listed at ss, and its fix lies in the back-end OTA.
 
-threshold
-   78.5 mV at ss_cold_hv, 87.5 mV at ff_rc_wcs and 107.5 mV at sf_cold_hv without mismatch, all from the flash, whose comparators are moved by their own kickback on the stage-6 output. It is the miss already listed at ff, tt and ss_cold, and its fix lies in the comparator. At ff_hot_lv the row holds with 20 samples (64.5 mV). At ss_rc_bcs one of the 20 samples stopped with a time step too small at vrefp, the fault already seen at ss_cold, so the row has no figure there. The other 19 read at most 55.5 mV.
+stage1_residue
+   3.28 % at ss_rc_bcs (ss transistors with bcs capacitors, 1.14 V, 85 C) against the trim range's 3.25 %, where the design before the bias-line restart read 3.09 %. The residue error is largest at the crossings with bcs capacitors at 85 C and 1.14 V. A residue error 0.03 % beyond the range leaves the trim at code 15 one step short, which the DNL budget of the stage-1 transitions does not carry.
 
 cmfb_startup
-   From a control node at 0 V the back-end output common mode needs 18 periods at ff_hot_lv and 16 at ff_rc_wcs and sf_cold_hv, against 15. It settles 8 mV (ff_hot_lv) and 15 mV (ff_rc_wcs and sf_cold_hv) below VCM, so it enters the 20 mV window late. It is the miss already listed at ff (17 periods, 16 mV below VCM), and its fix lies in the back-end OTA or the bias.
+   From a control node at 0 V the output common mode needs 16 periods at ff_hot_lv and at ss_rc_bcs, against 15 (the stage-1 OTA sets both, and its output settles 9 and 10 mV above VCM). Before the back-end CMFB dummies the worst crossing read 18 periods.
 
 backend_a0
-   The stretch row reads 44.4 to 52.1 dB at every crossing against 55 dB, as it does at the corners of the lock (46.4 dB at ss). It gates nothing.
+   The stretch row reads 44.0 to 52.1 dB at every crossing against 55 dB, as it does at the corners of the lock. It gates nothing.
 
-The clock generator holds every clock row at every crossing, so it was not changed. Its smallest gap, 0.744 ns at the lock's ff corner, stays the smallest, because every crossing is slower than fast silicon at -20 C and 1.26 V with bcs capacitors. The early lead comes closest to its window at ss_rc_bcs, 0.592 ns against 0.6 ns. stage1_residue reads 3.09 % at ss_rc_bcs, 0.16 % inside the trim's range. The two largest residue errors are at the crossings with bcs capacitors at 85 C and 1.14 V.
+The clock generator holds every clock row at every crossing. Its smallest gap, 0.744 ns at the lock's ff corner, stays the smallest, and the early lead comes closest to its window at ss_rc_bcs, 0.592 ns against 0.6 ns.
 
 Voided runs
 -----------
 
 loop1 on the extracted stage-1 OTA gave no figure at any crossing: the measures ugf_cm and phu_cm found nothing, because signoff rewrites the deck's probe of a sense-capacitor plate inside the extracted cell into a node that does not exist. This is the tool row already in ``signoff/pending``, and the margins above come from the same bench with ``--schematic``.
 
-Comparator sample 17 at ss_rc_bcs stopped at 384 ns with a time step too small at vrefp, which voids the run and leaves the threshold row without a figure at that crossing.
+Trim samples 5 and 9 at ff_rc_wcs stopped on trap with a time step too small at 579.8 ns, as the stage-1 comparators latched. The trim bench now runs gear, which ran samples 1 to 6 there (``signoff sim`` of the same deck with ``.option method=gear``, 0.108 % worst, equal to trap's figures for the samples that ran on both). Samples 7 to 10 were not rerun on gear.
+
+Comparator sample 5 at ss_rc_bcs stopped at 484 ns with a time step too small at pd, which voids the run and leaves the threshold row without a figure at that crossing. The other 19 read at most 49 mV. A run of the same deck with PD tied to its source without the 100 ohm ran samples 1 to 5 there, but with the dummy left out of the merged comparator, so on different mismatch draws, and the bench was not changed.
 
 Skewed process
 --------------
@@ -298,7 +300,7 @@ These runs used the same cells and configuration with ``signoff sim crossings/cr
 Run time
 --------
 
-Seconds of each run folder of the ``make crossings`` run (``scripts/cpu_table.py``), which are CPU-seconds while the cores are not oversubscribed. An earlier run of the same trim samples read 1,509 s against 2,059 s here, so these figures move with the machine's load. The whole target took 3,209 s of wall time on two cores, ``make extracted`` included.
+Seconds of each run folder of the ``make crossings`` run at 8c2d483 (``scripts/cpu_table.py``), which are CPU-seconds while the cores are not oversubscribed. Other simulations shared the machine during the run, so the figures move with its load. The whole target took 1,905 s of wall time on two jobs, ``make extracted`` included.
 
 .. list-table::
    :header-rows: 1
@@ -308,19 +310,19 @@ Seconds of each run folder of the ``make crossings`` run (``scripts/cpu_table.py
      - Seconds
    * - nominal, nine benches at five crossings
      - 50
-     - 1,478
+     - 1,072
    * - loop1_schematic
      - 5
-     - 115
+     - 66
    * - gain_samples
      - 50
-     - 444
+     - 290
    * - trim_samples
      - 20
-     - 2,059
+     - 780
    * - comparator_samples
      - 40
-     - 2,217
+     - 1,491
    * - total
      - 165
-     - 6,313
+     - 3,699
