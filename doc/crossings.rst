@@ -107,7 +107,7 @@ Run: ``make crossings`` at commit 8c2d483 on 2026-12-22, with the trim bench the
      - at most 0.125
      - 0.117
      -
-     - 0.108 of 8, two runs void; 0.108 on gear (samples 1 to 6)
+     - 0.108 of 8 on trap, two runs void; 0.108 on gear, all 10
      -
      -
    * - ota2_pm_dm (loop2), deg
@@ -221,7 +221,7 @@ Voided runs
 
 loop1 on the extracted stage-1 OTA gave no figure at any crossing: the measures ugf_cm and phu_cm found nothing, because signoff rewrites the deck's probe of a sense-capacitor plate inside the extracted cell into a node that does not exist. This is the tool row already in ``signoff/pending``, and the margins above come from the same bench with ``--schematic``.
 
-Trim samples 5 and 9 at ff_rc_wcs stopped on trap with a time step too small at 579.8 ns, as the stage-1 comparators latched. The trim bench now runs gear, which ran samples 1 to 6 there (``signoff sim`` of the same deck with ``.option method=gear``, 0.108 % worst, equal to trap's figures for the samples that ran on both). Samples 7 to 10 were not rerun on gear.
+Trim samples 5 and 9 at ff_rc_wcs stopped on trap with a time step too small at 579.8 ns, as the stage-1 comparators latched. The trim bench now runs gear, which ran all ten samples there (``signoff sim crossings/crossings.toml trim --corner ff_rc_wcs`` on the bench as committed after 8c2d483, 0.108 % worst, and equal to trap's figures within 0.0001 % for the samples that ran on both).
 
 Comparator sample 5 at ss_rc_bcs stopped at 484 ns with a time step too small at pd, which voids the run and leaves the threshold row without a figure at that crossing. The other 19 read at most 49 mV. A run of the same deck with PD tied to its source without the 100 ohm ran samples 1 to 5 there, but with the dummy left out of the merged comparator, so on different mismatch draws, and the bench was not changed.
 
