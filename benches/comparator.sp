@@ -2,6 +2,10 @@ sub-adc comparator thresholds of stage 1, a back-end stage and the flash, each d
 
 .param tstart=10n period=50n stage=1
 
+* bisection steps, the first of 64 mV; fewer steps leave a coarser threshold
+.param steps=7
+.csparam steps={steps}
+
 vdd vdd 0 {vdd}
 
 * references, common modes and bias
@@ -221,7 +225,7 @@ while stage le 3
   * 1 mV, against the row's 70 mV; an eighth step halved that for an eighth more periods), after period 0 has
   * settled the ladder and the cmfb
   * the level changes 32 ns into each period, after the latch and well ahead of the next sampling edge
-  let periods = 7 * count
+  let periods = steps * count
   let old = level[0]
   alter vold dc = $&old
   alter vnew dc = $&old
