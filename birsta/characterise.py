@@ -20,8 +20,8 @@ STAGES = 6
 # output levels of the gain curve, differential
 LEVELS = [round(-0.5 + 0.05 * index, 3) for index in range(21)]
 
-# AC frequency of the loop and gain readings: a decade below the dominant pole and far above the
-# corners of the node shunts and the 1 MH holds
+# AC frequency of the gain readings: a decade below the dominant pole and far above the corners of the node
+# shunts and the 1 MH holds, which at 10 kHz would take 0.1 % off the feedback capacitor
 AC_HZ = 100e3
 NGSPICE_SECONDS = 600
 
@@ -58,13 +58,14 @@ def parse_figures(text, names):
     return found
 
 
-def gain_from_loop_gain(reference_gain, loop_gain):
-    """Closed-loop gain of the sampled input from the reference-path gain and the loop gain, both complex.
-
-    The reference path gives Cs/Cf / (1 + 1/T) and the sampled input (Cs + Cf)/Cf / (1 + 1/T), so the gain
-    is the reference gain plus T / (1 + T).
+def loop_gain_from_gains(gain, reference_gain):
+    """Loop gain T of a flip-around stage with equal sampling and feedback capacitors, from its signal gain and
+    reference gain: they are (Cs + Cf)/Cf / (1 + 1/T) and Cs/Cf / (1 + 1/T), so their difference is T / (1 + T).
     """
-    return abs(complex(reference_gain) + complex(loop_gain) / (1 + complex(loop_gain)))
+    part = gain - reference_gain
+    if not 0 < part < 1:
+        raise CharacterisationError(f"gain {gain:.5f} and reference gain {reference_gain:.5f} give no loop gain")
+    return part / (1 - part)
 
 
 def chord_curve(levels, incremental):
@@ -200,7 +201,7 @@ def nodeset(levels):
 
 
 def amplify_deck(simulator, stage, bias):
-    """A stage held in its amplify phase by DC paths, for its loop gain, reference gains, gain curve and noise.
+    """A stage held in its amplify phase by DC paths, for its reference gains, gain curve and noise.
 
     The summing nodes and the CMFB control node have no DC path while amplifying, so each is held through 1 MH:
     the summing nodes 0.25 V +/- level/2 below their outputs, which puts them at VCMI and the outputs at the
@@ -220,7 +221,7 @@ def amplify_deck(simulator, stage, bias):
         f"vup up 0 {vdd}", "vupb upb 0 0", "vmid mid 0 0", f"vmidb midb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
         "vin sin 0 0.6", "rinp sin vinp 100", "rinn sin vinn 100",
         f"xmdac vinp vinn xp xn outp outn vrefp vrefn vcm vcmi ps psb pse pa pab up upb mid midb dn dnb vdd 0 {mdac}",
-        f"xota xn xp op on vcm ps psb pa pab vbp vbpc vbnc vbn pd vdd 0 {ota}",
+        f"xota xn xp outp outn vcm ps psb pa pab vbp vbpc vbnc vbn pd vdd 0 {ota}",
     ]
     if first:
         # the trim array's own selection and code, so that the MDAC's reference gain can be read alone
@@ -233,12 +234,16 @@ def amplify_deck(simulator, stage, bias):
         ]
     lines += [
         "",
+        "* next stage held in its sampling phase, its OTA left out and its comparators in reset",
+        f"vls ls 0 {vdd}", "vlsb lsb 0 0",
+        "xload outp outn lxp lxn lop lon vrefp vrefn vcm vcmi ls lsb ls 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 backend_mdac",
+        "rlop lop vcm 10k", "rlon lon vcm 10k",
+        "vtap5 t5 0 0.6625", "vtap3 t3 0 0.5375",
+        "xlh outp outn t5 t3 0 lh lhb vdd 0 comparator",
+        "xll outp outn t3 t5 0 ll llb vdd 0 comparator",
+        "",
         "* charge on Cs and Cf of both sides, as a voltage",
         "bheld held 0 v = (v(xmdac.bsp) + v(xmdac.bfp) - v(xmdac.bsn) - v(xmdac.bfn))/2 - v(xp) + v(xn)",
-        "",
-        "* loop probes at the OTA outputs",
-        "vtp op outp dc 0 ac 0", "itp 0 op dc 0 ac 0",
-        "vtn on outn dc 0 ac 0", "itn 0 on dc 0 ac 0",
         "",
         "* summing nodes and cmfb held at DC",
         "vhp outp hp dc 0.25", "lhp hp xp 1e6",
@@ -246,7 +251,7 @@ def amplify_deck(simulator, stage, bias):
         "bav ocm 0 v = (v(outp) + v(outn))/2",
         "lcm ocm hcm 1e6", "vhcm hcm xota.cmc dc -0.14",
         nodeset(bias),
-        f".nodeset v(xota.cmc)={bias['vbp']:.5f} v(op)=0.6 v(on)=0.6 v(xp)=0.35 v(xn)=0.35",
+        f".nodeset v(xota.cmc)={bias['vbp']:.5f} v(outp)=0.6 v(outn)=0.6 v(xp)=0.35 v(xn)=0.35",
         "",
         ".control",
         "op",
@@ -254,58 +259,31 @@ def amplify_deck(simulator, stage, bias):
         "alter vhcm dc = hold",
     ]
     ac = f"ac lin 1 {AC_HZ:g} {AC_HZ:g}"
-    count = 0
-
-    def analysis():
-        nonlocal count
-        count += 1
-        return [ac], f"ac{count}"
-
-    def reference_source(magnitude):
-        return [f"alter @vrp[acmag] = {magnitude}", f"alter @vrn[acmag] = {magnitude}"]
 
     def echo_complex(name, expression):
         return [f"let {name} = {expression}", f"let {name}_re = real({name})", f"let {name}_im = imag({name})",
                 f'echo "{name}_re = $&{name}_re"', f'echo "{name}_im = $&{name}_im"']
 
-    # loop gain at level 0, voltage then current injection (Tian)
-    lines += reference_source(0)
-    lines += ["alter @vtp[acmag] = 1", "alter @vtn[acmag] = 1", "alter @vtn[acphase] = 180"]
-    run, voltage = analysis()
-    lines += run
-    lines += ["alter @vtp[acmag] = 0", "alter @vtn[acmag] = 0",
-              "alter @itp[acmag] = 1", "alter @itn[acmag] = 1", "alter @itn[acphase] = 180"]
-    run, current = analysis()
-    lines += run
-    lines += ["alter @itp[acmag] = 0", "alter @itn[acmag] = 0"]
-    lines += echo_complex(
-        "loop", f"-1/(1-1/(2*({voltage}.i(vtp)*{current}.v(op)-{voltage}.v(op)*{current}.i(vtp))"
-                f"+{voltage}.v(op)+{current}.i(vtp)))")
-    lines += reference_source(0.5)
     differential = "(v(outp)-v(outn))/(v(vrefp)-v(vrefn))"
 
     # the MDAC's reference gain alone
     if first:
-        lines += [f"alter vtup dc = 0", f"alter vtupb dc = {vdd}", f"alter vtmid dc = {vdd}", "alter vtmidb dc = 0"]
-    run, _ = analysis()
-    lines += run
-    lines += echo_complex("mdac", differential)
+        lines += ["alter vtup dc = 0", f"alter vtupb dc = {vdd}", f"alter vtmid dc = {vdd}", "alter vtmidb dc = 0"]
+    lines += [ac] + echo_complex("mdac", differential)
 
     # the stage's reference gain at every output level
     if first:
         lines += [f"alter vtup dc = {vdd}", "alter vtupb dc = 0", "alter vtmid dc = 0", f"alter vtmidb dc = {vdd}"]
     for index, level in enumerate(LEVELS):
         lines += [f"alter vhp dc = {0.25 + level / 2:.6g}", f"alter vhn dc = {0.25 - level / 2:.6g}"]
-        run, _ = analysis()
-        lines += run + echo_complex(f"level{index}", differential)
+        lines += [ac] + echo_complex(f"level{index}", differential)
     lines += ["alter vhp dc = 0.25", "alter vhn dc = 0.25"]
 
     # trim codes at level 0
     if first:
         for code in range(16):
             lines += [f"alter vt{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(4)]
-            run, _ = analysis()
-            lines += run + echo_complex(f"code{code}", differential)
+            lines += [ac] + echo_complex(f"code{code}", differential)
 
     # output noise in the amplify phase, then the noise held across Cs and Cf at the end of the sampling
     # phase; the sparse solver serves both, because KLU breaks .noise
@@ -314,7 +292,7 @@ def amplify_deck(simulator, stage, bias):
         "noise v(outp,outn) vrp dec 10 10k 10g",
         "let amplify = onoise_total",
         'echo "amplify_noise = $&amplify"',
-        "alter vps dc = " + f"{vdd}", "alter vpsb dc = 0", f"alter vpse dc = {vdd}", "alter vpa dc = 0",
+        f"alter vps dc = {vdd}", "alter vpsb dc = 0", f"alter vpse dc = {vdd}", "alter vpa dc = 0",
         f"alter vpab dc = {vdd}", "alter vup dc = 0", f"alter vupb dc = {vdd}",
     ]
     if first:
@@ -326,7 +304,7 @@ def amplify_deck(simulator, stage, bias):
         ".endc",
         ".end",
     ]
-    names = ["loop_re", "loop_im", "mdac_re", "mdac_im", "amplify_noise", "sampled_noise"]
+    names = ["mdac_re", "mdac_im", "amplify_noise", "sampled_noise"]
     names += [f"level{index}_{part}" for index in range(len(LEVELS)) for part in ("re", "im")]
     if first:
         names += [f"code{code}_{part}" for code in range(16) for part in ("re", "im")]
@@ -412,7 +390,7 @@ def transient_deck(simulator, stage, warmup, vbp):
         "xload outp outn lxp lxn lop lon vrefp vrefn vcm vcmi pa pab pae ps psb 0 vdd ps psb 0 vdd vdd 0 backend_mdac",
         "rlop lop vcm 10k", "rlon lon vcm 10k",
         "xwlp lxp 0 cparasitic c=3f", "xwln lxn 0 cparasitic c=3f",
-        "vt5 t5 0 0.6625", "vt3 t3 0 0.5375",
+        "vtap5 t5 0 0.6625", "vtap3 t3 0 0.5375",
         "xlh outp outn t5 t3 0 lh lhb vdd 0 comparator",
         "xll outp outn t3 t5 0 ll llb vdd 0 comparator",
         "",
@@ -456,8 +434,7 @@ def bench_body(simulator, path, replace=None):
 
 def stage_parameters(amplify, settling):
     # the upper reference lowers the output, so the reference gains are read with their sign turned
-    loop = complex_figure(amplify, "loop")
-    reference = -complex_figure(amplify, "mdac")
+    reference = abs(complex_figure(amplify, "mdac"))
     final = settling["residue_final"]
     if not 0.4 < final < 0.6:
         raise CharacterisationError(f"settled residue of {final:.4f} V, where about 0.5 V is due")
@@ -474,9 +451,7 @@ def stage_parameters(amplify, settling):
         "step": 2 * abs(reference) / gain,
         "settling": settled,
         "noise_v": math.hypot(sampled, amplified),
-        "loop_gain": abs(loop),
-        "reference_gain": abs(reference),
-        "ac_gain": gain_from_loop_gain(reference, loop),
+        "loop_gain": loop_gain_from_gains(gain, reference),
     }
 
 
@@ -546,8 +521,6 @@ def report(parameters, details, seconds):
     figures = {
         "stage1_gain_error_pct": 100 * (first["gain"] / 2 - 1),
         "backend_gain_error_pct": 100 * (back["gain"] / 2 - 1),
-        "stage1_ac_gain_error_pct": 100 * (details["stage1"]["ac_gain"] / 2 - 1),
-        "backend_ac_gain_error_pct": 100 * (details["backend"]["ac_gain"] / 2 - 1),
         "stage1_loop_gain_db": 20 * math.log10(details["stage1"]["loop_gain"]),
         "backend_loop_gain_db": 20 * math.log10(details["backend"]["loop_gain"]),
         "backend_curve_500mv_pct": 100 * (back["gain_curve"][-1][1] - 1),

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from birsta import characterise
-from birsta.characterise import CharacterisationError, chord_curve, gain_from_loop_gain, parse_figures
+from birsta.characterise import CharacterisationError, chord_curve, loop_gain_from_gains, parse_figures
 
 NGSPICE_OUTPUT = """
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
@@ -38,19 +38,18 @@ def test_missing_repeated_or_garbled_figures_fail():
         parse_figures("", ["loop_re"])
 
 
-def test_gain_from_loop_gain():
+def test_loop_gain_from_gains():
     # equal Cs and Cf: reference gain 1/(1 + 1/T), sampled input twice that
-    for loop in (100.0, 1000.0, complex(131.265, -9.27285)):
+    for loop in (4.0, 80.0, 1000.0):
         reference = 1 / (1 + 1 / loop)
-        assert gain_from_loop_gain(reference, loop) == pytest.approx(2 * abs(reference), rel=1e-12)
-    assert gain_from_loop_gain(1 / 1.01, 100) == pytest.approx(2 / 1.01)
+        assert loop_gain_from_gains(2 * reference, reference) == pytest.approx(loop, rel=1e-9)
+    assert loop_gain_from_gains(1.98, 0.99) == pytest.approx(99)
 
-    # Cs 1.5 Cf, as with one unit too many in the back-end Cs
-    reference = 1.5 / (1 + 1 / 250)
-    assert gain_from_loop_gain(reference, 250) == pytest.approx(2.5 / (1 + 1 / 250))
-
-    # a low loop gain of 4 leaves 0.8 of each path
-    assert gain_from_loop_gain(0.8, 4) == pytest.approx(1.6)
+    # swapped arguments, or a gain that is not near twice the reference gain, give no loop gain
+    with pytest.raises(CharacterisationError):
+        loop_gain_from_gains(0.99, 1.98)
+    with pytest.raises(CharacterisationError):
+        loop_gain_from_gains(2.2, 0.99)
 
 
 def test_chord_curve_of_a_known_compression():
