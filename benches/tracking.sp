@@ -60,7 +60,8 @@ vt3 t3 0 0.5375
 xch vinp vinn t5 t3 ck qh qhb vdd 0 comparator
 xcl vinp vinn t3 t5 ck ql qlb vdd 0 comparator
 
-* samples from the second sampling phase on, after the input network has settled from its start
+* samples from the second sampling phase on, after the input network has settled from its start;
+* a maximum step of 0.2 ns in place of 1 ns changed the fitted figures by under 0.0001 LSB at tt
 .save v(p1e) v(xp) v(xn) v(xmdac.bsp) v(xmdac.bsn) v(xmdac.bfp) v(xmdac.bfn)
 .tran 0.1n 536n 0 1n
 .control

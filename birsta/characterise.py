@@ -25,6 +25,24 @@ LEVELS = [round(-0.5 + 0.05 * index, 3) for index in range(21)]
 AC_HZ = 100e3
 NGSPICE_SECONDS = 600
 
+# bench clock phases with the clock generator's timing at tt, and the long amplify phase of the settling run
+PERIOD = 50e-9
+FIRST_EDGE = 5.45e-9
+HIGH = 23.9e-9
+EDGE = 0.1e-9
+EARLY = 0.45e-9
+LONG = 250e-9
+
+# three warm-up periods left the stage-1 gain within 0.02 % and its settling within 10 ppm of ten at tt
+SETTLING_WARMUP = 3
+
+# the comparator bench with five bisection steps (64 mV down to 4 mV) in place of seven, which cost 40 % more
+THRESHOLD_STEPS = 5
+
+# trim codes read by AC: code 0 and each bit alone
+TRIM_READINGS = [0, 1, 2, 4, 8]
+THRESHOLDS = ["stage1_high", "stage1_low", "backend_high", "backend_low", "flash_high", "flash_mid", "flash_low"]
+
 # one "name = number" line, as the decks echo them
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -92,6 +110,17 @@ def chord_curve(levels, incremental):
     nonzero = levels != 0
     chord[nonzero] = levels[nonzero] / integral[nonzero]
     return [[float(level), float(value)] for level, value in zip(levels, chord)]
+
+
+def trim_gains(figures):
+    """The stage-1 reference gain at each of the sixteen codes from code 0 and each bit alone.
+
+    Every trim unit sits on VCM or on a reference through its own switches, whatever the other bits, so the
+    small-signal charge of the array is the sum of its bits' charges.
+    """
+    base = complex_figure(figures, "code0")
+    bits = [complex_figure(figures, f"code{1 << bit}") - base for bit in range(4)]
+    return [abs(base + sum(bits[bit] for bit in range(4) if code >> bit & 1)) for code in range(16)]
 
 
 def complex_figure(figures, name):
@@ -266,22 +295,22 @@ def amplify_deck(simulator, stage, bias):
 
     differential = "(v(outp)-v(outn))/(v(vrefp)-v(vrefn))"
 
-    # the MDAC's reference gain alone
+    # the MDAC's reference gain alone, the trim array on VCM
     if first:
         lines += ["alter vtup dc = 0", f"alter vtupb dc = {vdd}", f"alter vtmid dc = {vdd}", "alter vtmidb dc = 0"]
-    lines += [ac] + echo_complex("mdac", differential)
+        lines += [ac] + echo_complex("mdac", differential)
+        lines += [f"alter vtup dc = {vdd}", "alter vtupb dc = 0", "alter vtmid dc = 0", f"alter vtmidb dc = {vdd}"]
 
     # the stage's reference gain at every output level
-    if first:
-        lines += [f"alter vtup dc = {vdd}", "alter vtupb dc = 0", "alter vtmid dc = 0", f"alter vtmidb dc = {vdd}"]
     for index, level in enumerate(LEVELS):
         lines += [f"alter vhp dc = {0.25 + level / 2:.6g}", f"alter vhn dc = {0.25 - level / 2:.6g}"]
         lines += [ac] + echo_complex(f"level{index}", differential)
     lines += ["alter vhp dc = 0.25", "alter vhn dc = 0.25"]
 
-    # trim codes at level 0
+    # trim code 0 and each bit alone, at level 0; the sum of the bits read all sixteen codes within 0.001 % at tt
+    # and ss_cold
     if first:
-        for code in range(16):
+        for code in TRIM_READINGS:
             lines += [f"alter vt{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(4)]
             lines += [ac] + echo_complex(f"code{code}", differential)
 
@@ -304,19 +333,12 @@ def amplify_deck(simulator, stage, bias):
         ".endc",
         ".end",
     ]
-    names = ["mdac_re", "mdac_im", "amplify_noise", "sampled_noise"]
+    names = ["amplify_noise", "sampled_noise"]
     names += [f"level{index}_{part}" for index in range(len(LEVELS)) for part in ("re", "im")]
     if first:
-        names += [f"code{code}_{part}" for code in range(16) for part in ("re", "im")]
+        names += ["mdac_re", "mdac_im"]
+        names += [f"code{code}_{part}" for code in TRIM_READINGS for part in ("re", "im")]
     return "\n".join(lines) + "\n", names
-
-
-PERIOD = 50e-9
-FIRST_EDGE = 5.45e-9
-HIGH = 23.9e-9
-EDGE = 0.1e-9
-EARLY = 0.45e-9
-LONG = 250e-9
 
 
 def phase_points(windows, vdd, early=False, inverted=False):
@@ -333,8 +355,8 @@ def transient_deck(simulator, stage, warmup, vbp):
     """A stage driving its next stage: warmup periods at +0.25 V, one at +0.05 V and one at -0.05 V for the gain,
     then +0.25 V into one long amplify phase, which gives the settled residue of a 0.5 V step.
 
-    The CMFB control node and refresh capacitors start at VBP of the amplify deck's operating point and the
-    outputs at VCM, near their steady state, because the control node has no DC path.
+    The CMFB control node and refresh capacitors start at VBP of the bias deck and the outputs at VCM, near their
+    steady state, because the control node has no DC path.
     """
     vdd = simulator.vdd
     first = stage == "stage1"
@@ -415,12 +437,6 @@ def transient_deck(simulator, stage, warmup, vbp):
     return "\n".join(lines) + "\n", ["residue_plus", "residue_minus", "residue_early", "residue_final"]
 
 
-# the comparator bench with five bisection steps (64 mV down to 4 mV) in place of seven
-THRESHOLD_STEPS = 5
-THRESHOLDS = ["stage1_high", "stage1_low", "backend_high", "backend_low", "flash_high", "flash_mid", "flash_low"]
-SETTLING_WARMUP = 3
-
-
 def bench_body(simulator, path, replace=None):
     """A project deck without its title line, preceded by the corner's models and cells."""
     lines = Path(path).read_text().splitlines()
@@ -433,8 +449,9 @@ def bench_body(simulator, path, replace=None):
 
 
 def stage_parameters(amplify, settling):
-    # the upper reference lowers the output, so the reference gains are read with their sign turned
-    reference = abs(complex_figure(amplify, "mdac"))
+    # magnitudes, because the upper reference lowers the output; the back end has no trim array, so its
+    # reference gain at level 0 is the MDAC's
+    reference = abs(complex_figure(amplify, "mdac" if "mdac_re" in amplify else f"level{LEVELS.index(0)}"))
     final = settling["residue_final"]
     if not 0.4 < final < 0.6:
         raise CharacterisationError(f"settled residue of {final:.4f} V, where about 0.5 V is due")
@@ -448,7 +465,7 @@ def stage_parameters(amplify, settling):
     return {
         "gain": gain,
         "gain_curve": chord_curve(LEVELS, incremental),
-        "step": 2 * abs(reference) / gain,
+        "step": 2 * reference / gain,
         "settling": settled,
         "noise_v": math.hypot(sampled, amplified),
         "loop_gain": loop_gain_from_gains(gain, reference),
@@ -491,7 +508,7 @@ def measure(environment, folder):
         raise CharacterisationError(f"tracking: {error}") from None
 
     amplify, first = stages["stage1"]
-    trim_steps = [2 * abs(complex_figure(amplify, f"code{code}")) / first["gain"] for code in range(16)]
+    trim_steps = [2 * gain / first["gain"] for gain in trim_gains(amplify)]
     stage_list = []
     for index in range(STAGES):
         name = "stage1" if index == 0 else "backend"
