@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 LAYOUT_CELLS = comparator stage1_ota stage1_mdac stage1_trim
 IMAGE_CELLS = comparator stage1_ota
 
-.PHONY: all deps test reset logic layout extracted layout-images signoff function staircase dnl blocks crossings plots clean
+.PHONY: all deps test reset logic layout extracted layout-images signoff function staircase dnl spectrum model-budget blocks crossings plots clean
 
 all: test signoff
 
@@ -24,6 +24,9 @@ logic: deps
 	cd build/logic && vvp -n reset.vvp > reset.log; status=$$?; cat reset.log; exit $$status
 	@grep -q "^unknown_outputs = 0$$" build/logic/reset.log || { echo "reset test failed: unknown outputs"; exit 1; }
 	@grep -q "^pd_clear_failures = 0$$" build/logic/reset.log || { echo "reset test failed: PD does not clear"; exit 1; }
+	iverilog -g2012 -Wall -o build/logic/logic.vvp rtl/birsta_logic.sv model/birsta_model.sv sim/logic_tb.sv
+	vvp -n build/logic/logic.vvp +params=tests/cases/logic_params.txt +seed=1 > build/logic/logic.log; status=$$?; cat build/logic/logic.log; exit $$status
+	@grep -q "^failures = 0$$" build/logic/logic.log || { echo "logic bench failed"; exit 1; }
 
 test: deps logic
 	$(PYTHON) -m pytest -q tests
@@ -36,6 +39,14 @@ staircase: deps
 
 dnl: deps
 	$(SIGNOFF) sim $(CONFIG) dnl --corner ss
+
+spectrum: deps
+	$(SIGNOFF) sim $(CONFIG) spectrum --corner tt
+
+# SNDR lost to each error source alone, on the model at one corner (the worst one of the last CI run)
+BUDGET_CORNER ?= ss
+model-budget: deps
+	BIRSTA_ERROR_BUDGET=1 $(SIGNOFF) sim $(CONFIG) spectrum --corner $(BUDGET_CORNER) --out build/model_budget
 
 blocks: deps
 	$(SIGNOFF) sim $(CONFIG) settling loop1 trim loop2 gain comparator --corner tt

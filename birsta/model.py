@@ -94,7 +94,7 @@ def check_parameters(parameters):
     for index, stage in enumerate(stages):
         name = f"stages[{index}]"
         entry = {
-            "gain": _number(_key(stage, "gain", name), f"{name}.gain", 1.5, 2.5),
+            "gain": _number(_key(stage, "gain", name), f"{name}.gain", 1.0, 3.0),
             "settling": _number(_key(stage, "settling", name), f"{name}.settling", 0.0, 0.5),
             "noise_v": _number(_key(stage, "noise_v", name), f"{name}.noise_v", 0.0, 0.05),
             "threshold_high": _number(_key(stage, "threshold_high", name), f"{name}.threshold_high", -vref, vref),
@@ -102,16 +102,16 @@ def check_parameters(parameters):
         }
         if index == 0:
             steps = _list(_key(stage, "trim_steps", name), f"{name}.trim_steps", TRIM_CODES)
-            entry["trim_steps"] = [_number(step, f"{name}.trim_steps[{code}]", 0.8, 1.2) for code, step in enumerate(steps)]
+            entry["trim_steps"] = [_number(step, f"{name}.trim_steps[{code}]", 0.5, 1.5) for code, step in enumerate(steps)]
         else:
-            entry["step"] = _number(_key(stage, "step", name), f"{name}.step", 0.8, 1.2)
+            entry["step"] = _number(_key(stage, "step", name), f"{name}.step", 0.5, 1.5)
 
         curve = _list(_key(stage, "gain_curve", name), f"{name}.gain_curve")
         points = []
         for number, point in enumerate(curve):
             point = _list(point, f"{name}.gain_curve[{number}]", 2)
             points.append((_number(point[0], f"{name}.gain_curve[{number}] vout", -1.0, 1.0),
-                           _number(point[1], f"{name}.gain_curve[{number}] relative gain", 0.5, 1.5)))
+                           _number(point[1], f"{name}.gain_curve[{number}] relative gain", 1e-3, 1.5)))
         if not 2 <= len(points) <= 64:
             raise InputError(f"model parameter {name}.gain_curve needs 2 to 64 points, got {len(points)}")
         if any(second[0] <= first[0] for first, second in zip(points, points[1:])):
@@ -123,7 +123,7 @@ def check_parameters(parameters):
     flash = [_number(level, f"flash_thresholds[{index}]", -vref, vref) for index, level in enumerate(flash)]
     tracking = _key(parameters, "tracking", "set")
     return {"vref": vref, "stages": checked, "flash_thresholds": flash,
-            "tau_s": _number(_key(tracking, "tau_s", "tracking"), "tracking.tau_s", 0.0, 5e-9),
+            "tau_s": _number(_key(tracking, "tau_s", "tracking"), "tracking.tau_s", 0.0, 50e-9),
             "hd3": _number(_key(tracking, "hd3", "tracking"), "tracking.hd3", -10.0, 10.0)}
 
 

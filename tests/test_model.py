@@ -1,15 +1,18 @@
 import copy
 import math
 import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from birsta import InputError, trim
 from birsta.model import (FORCE_MINUS, FORCE_PLUS, FORCE_ZERO, Model, Sample, SimulationError, Sine, check_parameters,
-                          ideal_parameters, read_codes, trim_measure)
+                          ideal_parameters, read_codes, trim_measure, write_parameters)
 from birsta.spectrum import spectrum
 
+CASES = Path(__file__).parent / "cases"
 LSB = 1.0 / 256
 POINTS, CYCLES = 1024, 103
 AMPLITUDE = 0.5 * 10 ** (-1 / 20)
@@ -165,3 +168,11 @@ def test_bad_run_arguments_fail(model):
         model.run(ideal_parameters(), [Sample(0.0, force=4)], 2, 1)
     with pytest.raises(InputError):
         model.run(ideal_parameters(), [], 2, 1)
+
+
+def test_logic_bench_parameters_match_their_generator(tmp_path):
+    sys.path.insert(0, str(CASES))
+    import make_logic_params
+
+    write_parameters(make_logic_params.parameters(), tmp_path / "logic_params.txt")
+    assert (tmp_path / "logic_params.txt").read_text() == (CASES / "logic_params.txt").read_text()
