@@ -13,7 +13,7 @@ module birsta_model (
 
     localparam int  STAGES = 6;
     localparam int  CURVE_POINTS = 64;
-    localparam real DECISION_NS = 1.0;
+    localparam real DECISION_NS = 1.0;  // latch edge to a settled decision at the logic
 
     // parameter set, read from +params=FILE
     real vref;
@@ -27,7 +27,7 @@ module birsta_model (
     real curve_vout [1:STAGES][0:CURVE_POINTS-1];
     real curve_gain [1:STAGES][0:CURVE_POINTS-1];
     int  curve_count [1:STAGES];
-    real flash_threshold [0:2];
+    real flash_threshold [0:2];  // high, mid, low
     real tau, hd3;
     int  seed;
 
