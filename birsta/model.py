@@ -95,7 +95,8 @@ def check_parameters(parameters):
         name = f"stages[{index}]"
         entry = {
             "gain": _number(_key(stage, "gain", name), f"{name}.gain", 1.0, 3.0),
-            "settling": _number(_key(stage, "settling", name), f"{name}.settling", 0.0, 0.5),
+            # an overshoot at the sampling instant reads as a small negative settling
+            "settling": _number(_key(stage, "settling", name), f"{name}.settling", -0.5, 0.5),
             "noise_v": _number(_key(stage, "noise_v", name), f"{name}.noise_v", 0.0, 0.05),
             "threshold_high": _number(_key(stage, "threshold_high", name), f"{name}.threshold_high", -vref, vref),
             "threshold_low": _number(_key(stage, "threshold_low", name), f"{name}.threshold_low", -vref, vref),
