@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from birsta import decode, dnl, ngshared, spectrum, staircase, trim  # noqa: E402
+from birsta import characterise, decode, dnl, model, ngshared, spectrum, staircase, trim  # noqa: E402
 
 PERIOD = 50e-9
 FIRST_EDGE = 5e-9
@@ -304,6 +304,21 @@ def staircase_plan():
     return plan
 
 
+# the model's pipeline fills before the levels, and its noise is left out, because ngspice's transient devices are silent
+MODEL_LEAD = 8
+MODEL_SEED = 1
+
+
+def model_codes(environment, folder, levels, trim_code):
+    """DOUT of the real-number model for each level, with its parameters simulated at the bench's corner."""
+    parameters = characterise.characterise(environment, Path(folder) / "characterise")
+    for stage in parameters["stages"]:
+        stage["noise_v"] = 0.0
+    samples = [model.Sample(0.0)] * MODEL_LEAD + [model.Sample(level) for level in levels]
+    codes = model.Model(Path(folder) / "model").run(parameters, samples, trim_code, MODEL_SEED, name="staircase")
+    return [int(code) for code in codes.dout[MODEL_LEAD:]]
+
+
 def staircase_bench(environment, folder):
     plan = staircase_plan()
     levels = STAIRCASE_LEVELS
@@ -319,6 +334,11 @@ def staircase_bench(environment, folder):
     run.report_cost()
     wake = [codes[sample][0] for sample in plan.marks["wake"]]
     print("wake codes: " + " ".join(map(str, wake)))
+    modelled = model_codes(environment, folder, levels, picked)
+    (Path(folder) / "model_codes.txt").write_text("\n".join(f"{v:.6f} {c}" for v, c in zip(levels, modelled)) + "\n")
+    difference, worst = staircase.worst_difference(outputs, modelled)
+    print(f"model_error_lsb = {difference:.0f}")
+    print(f"model_worst_level_mv = {1e3 * levels[worst]:.2f}")
     try:
         print(f"wake_ns = {wake_time(run, codes):.1f}")
     except RuntimeError as error:
@@ -412,7 +432,8 @@ def main():
             raise SystemExit(f"{name} is not set; this bench runs under signoff")
     try:
         benches[sys.argv[1]](environment, environment["SIGNOFF_DIR"])
-    except (ngshared.SimulationError, decode.SimulationError, RuntimeError, KeyError, ValueError) as error:
+    except (ngshared.SimulationError, decode.SimulationError, model.SimulationError, characterise.CharacterisationError,
+            RuntimeError, KeyError, ValueError) as error:
         raise SystemExit(f"converter {sys.argv[1]}: {type(error).__name__}: {error}")
 
 
