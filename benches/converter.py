@@ -415,6 +415,8 @@ def dnl_bench(environment, folder):
     outputs = [codes[sample][0] for sample in plan.marks["sweep"]]
     decisions = [trim.decision(codes[sample][1], 1) for sample in plan.marks["sweep"]]
     result = dnl.dnl(inputs, outputs, decisions)
+    rows = "".join(f"{vin:.7f} {code} {d1}\n" for vin, code, d1 in zip(inputs, outputs, decisions))
+    (Path(folder) / "dnl_sweep.txt").write_text("# input_v code d1\n" + rows)
     print(f"trim_code = {picked}")
     print(f"trim_residual_pct = {abs(confirm(run, codes)):.4f}")
     print(f"transition_mv = {1e3 * (low + high) / 2:.2f}")

@@ -39,10 +39,12 @@ SOURCES = {
 }
 
 
-def sine_spectrum(runner, parameters, trim_code, name="sine"):
+def sine_spectrum(runner, parameters, trim_code, name="sine", record=None):
     samples = [model.Sample(0.0)] * POINTS
     sine = model.Sine(AMPLITUDE, CYCLES / POINTS, 0, POINTS, PHASE)
     codes = runner.run(parameters, samples, trim_code, NOISE_SEED, sine=sine, name=name)
+    if record is not None:
+        Path(record).write_text("".join(f"{int(code)}\n" for code in codes.dout))
     return spectrum.spectrum(codes.dout.astype(float), CYCLES)
 
 
@@ -136,7 +138,7 @@ def spectrum_bench(parameters, folder, budget=False):
     model.check_parameters(parameters)
 
     result = trimmed(runner, parameters)
-    after = sine_spectrum(runner, parameters, result.code)
+    after = sine_spectrum(runner, parameters, result.code, record=Path(folder) / "sine_codes.txt")
     before = sine_spectrum(runner, parameters, trim.NOMINAL_CODE)
     matched = matched_step(runner, parameters)
     distances = trim_spread(runner, parameters, matched)
