@@ -462,13 +462,18 @@ def stage_parameters(amplify, settling):
     incremental = [abs(complex_figure(amplify, f"level{index}")) for index in range(len(LEVELS))]
     sampled = amplify["sampled_noise"]
     amplified = amplify["amplify_noise"] / gain
+    # the loop gain is only reported, and only where the capacitors are equal as the formula assumes
+    try:
+        loop_gain = loop_gain_from_gains(gain, reference)
+    except CharacterisationError:
+        loop_gain = None
     return {
         "gain": gain,
         "gain_curve": chord_curve(LEVELS, incremental),
         "step": 2 * reference / gain,
         "settling": settled,
         "noise_v": math.hypot(sampled, amplified),
-        "loop_gain": loop_gain_from_gains(gain, reference),
+        "loop_gain": loop_gain,
     }
 
 
@@ -538,8 +543,6 @@ def report(parameters, details, seconds):
     figures = {
         "stage1_gain_error_pct": 100 * (first["gain"] / 2 - 1),
         "backend_gain_error_pct": 100 * (back["gain"] / 2 - 1),
-        "stage1_loop_gain_db": 20 * math.log10(details["stage1"]["loop_gain"]),
-        "backend_loop_gain_db": 20 * math.log10(details["backend"]["loop_gain"]),
         "backend_curve_500mv_pct": 100 * (back["gain_curve"][-1][1] - 1),
         "stage1_curve_500mv_pct": 100 * (first["gain_curve"][-1][1] - 1),
         "backend_step_error_pct": 100 * (back["step"] - 1),
@@ -561,6 +564,9 @@ def report(parameters, details, seconds):
         "tracking_hd3": parameters["tracking"]["hd3"],
         "tracking_error_lsb": details["tracking"].error_v / tracking.LSB,
     }
+    for stage in ("stage1", "backend"):
+        if details[stage]["loop_gain"] is not None:
+            figures[f"{stage}_loop_gain_db"] = 20 * math.log10(details[stage]["loop_gain"])
     lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
     lines.append("note: the noise figures are estimates from .noise of each stage in its amplify phase and of "
                  "its sampling network, not from a transient")
