@@ -18,10 +18,11 @@ AMPLITUDE = model.VREF * 10 ** (-1 / 20)
 PHASE = 0.3
 NOISE_SEED = 1
 
-# the best trim code is judged by the back-end change without noise and with 64 inputs
+# the best trim code is judged by the back-end change without noise and with 64 inputs; the search range
+# reaches a back-end gain 25 % off, so that a gross back-end error still gives the spectrum a figure
 DENSE = 64
-MATCH_RANGE = (0.9, 1.1)
-MATCH_STEPS = 14
+MATCH_RANGE = (0.75, 1.25)
+MATCH_STEPS = 16
 
 # stage-1 step shortfalls over the range that the trim corrects, codes 0 to 15
 SPREAD_CASES = 200
