@@ -193,3 +193,27 @@ Trim load with its middle reference always on
 Trim bench stopped at a crossing on trap
    With the lighter load, 2 of 10 mismatch runs of the trim bench at ff with wcs passives (1.26 V, -20 C) stopped with a time step too small as the stage-1 comparators latched at 579.8 ns. method=gear ran every sample there, at about 6 % more Newton iterations at tt and with the residues within 0.01 mV of trap's, and the bench now runs gear.
 
+
+Tracking of the stage-1 input at ss_cold
+   The tracking bench (2 MHz full-scale sine through 100 ohm into the extracted stage-1 MDAC) reads 0.233 LSB peak at ss_cold against the 0.14 LSB of the error budget, almost all third harmonic, with a time constant of 0.83 ns against 0.48 ns at tt. The resistance of the stage-1 input transmission gates varies with the signal at 1.14 V and -20 C. No fix has been tried; the row is listed.
+
+Slow operating points in the characterisation at ss_cold
+   Newton failed on the bias cell from a cold start, so every operating point after an alter ended in gmin and then source stepping, and the stage-1 AC deck took 68 s. The characterisation now solves a bias-only operating point first and gives its node voltages to every later one as .nodeset, and that deck takes 6 to 13 s.
+
+Stage-1 gain from a Tian probe
+   The differential Tian probe read a stage-1 loop gain of 157, while the AC gains imply about 80 (38 dB), which agrees with the OTA's own gain row, and a gain built on the probe read 0.3 % high. The cause was not found. The characterisation takes the stage gains from a short transient and derives the loop gain from them.
+
+Residues read after the load opened
+   Reading the characterisation's residues 0.05 ns after the next stage's top plates open put the back-end gain 0.2 % high (-0.57 % against the gain bench's -0.77 %). They are read 0.05 ns before.
+
+Best trim code of the model against the wrong step
+   The trim spread first took the best code from the stage-1 gain over two times its step, which counted false misses, because the trim matches the stage-1 jump to the stage-2 step and the stage-2 gain does not enter. The best code is now the one nearest the stage-1 step whose noise-free change over 64 inputs is 64 codes.
+
+Tracking error of held inputs
+   The model first applied the tracking error as a signal-dependent time constant, so a held input had none, and a negative hd3 was clamped away. It now adds hd3 v^3 in phase, as the parameter set defines it.
+
+Negative settling at ff
+   At ff the characterisation gave a stage-1 settling of -1.4e-5, an overshoot at the sampling instant, which the model's runner refused. It accepts -0.5 to 0.5.
+
+Characterisation stopped by an unequal sampling capacitor
+   The planted fault backend_cs_unit (a third unit in one back-end Cs) stopped the characterisation, because the loop gain that it reported assumes equal sampling and feedback capacitors, and then the spectrum bench, whose search for the matched stage-1 step covered only a 10 % back-end gain error. A run that gives no figure catches nothing. The loop gain is now reported only where the formula holds, and the search covers 25 %.
