@@ -51,6 +51,8 @@ Run the tests (the Icarus reset test of the logic and the pytest suite of the pr
 
 `make extracted` draws the four stage-1 cells from their scripts and extracts them, which every sign-off run needs. `.ci/run` runs the tests, `make extracted` and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
+Other targets: `make spectrum` runs the model's spectrum bench at tt, `make model-budget BUDGET_CORNER=ss` prints the SNDR that each error source alone takes from the model, `make logic` runs the reset test and the self-checking logic bench, `make flow` takes birsta_logic through the OpenROAD flow, `make crossings` runs the block benches at the crossings of the ranges, and `make plots` redraws the datasheet's plots from a sign-off run.
+
 ## Pins
 
 | Pin | Direction | Level | Function |
@@ -89,6 +91,8 @@ Each leaf block is one hand-written SPICE subcircuit in `cells/`. The levels in 
 | bias | mirrors of IBIAS and cascode biases, weak power-down clamps that leave VBN biased |
 
 `rtl/birsta_logic.sv` captures the decisions, aligns them, applies the overlap correction and drives RAWOUT. The transistor benches do not model the logic: they write the decision waveforms, and `birsta/decode.py` runs `birsta_logic` on them in Icarus, so the RTL decodes every transistor run. The production trim procedure, the staircase, DNL and spectrum measures are in the Python package `birsta/`.
+
+`model/birsta_model.sv` is a real-number model of the analog top around the same `birsta_logic`, run in Icarus by `birsta/model.py`. Each stage decides against its two thresholds and gives G Vin curve(Vout) - (G/2) D step Vref, with a settling error, seeded noise and, in stage 1, the tracking error of the input network. `birsta/characterise.py` simulates its parameters at the bench's corner, in about 50 CPU-seconds at tt: gains, gain curves and trim steps from AC analyses of each stage in its amplify phase, gain and settling from a six-period transient into the next stage, noise from .noise (an estimate, because ngspice's transient devices are silent), thresholds from the comparator bench with five bisection steps, and tracking from the tracking bench. The staircase bench runs the model at its corner and trim code beside the transistors for model_agreement, and the spectrum bench runs the trim, a 1024-point sine and the trim over 200 step errors on it.
 
 ## Layout
 
