@@ -16,7 +16,7 @@ deps:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v iverilog >/dev/null || { echo "iverilog is missing"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is missing"; exit 1; }
-	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest
+	$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest matplotlib
 
 logic: deps
 	mkdir -p build/logic
@@ -97,10 +97,11 @@ signoff: deps extracted
 	$(SIGNOFF) lock
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 
+# the datasheet's plots from the run folders of the last sign-off run of $(CONFIG)
+SPEC_RUN ?= build/signoff/birsta/spec
 plots: deps
-	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
-	$(PYTHON) scripts/plot_ota_gain.py
-
+	$(PYTHON) scripts/plot_ota_gain.py $(wildcard $(SPEC_RUN)/ota_gain_curve/*/backend_ota_gain.txt)
+	$(PYTHON) scripts/plot_datasheet.py $(SPEC_RUN)
 
 clean:
 	rm -rf build
