@@ -109,6 +109,12 @@ Each drawn cell has a configuration of kind analog (`signoff/CELL.toml`, with th
 
 The planted fault layout_tail_via leaves out one via of the OTA's tail and is caught by LVS of `signoff/stage1_ota.toml`. ota1_tail_ratio changes the OTA's SPICE file, so its build step remakes the layout and the extraction, and it is still caught by stage1_residue on the extraction.
 
+## Logic
+
+The reset test (`sim/reset_tb.sv`) and the self-checking logic bench (`sim/logic_tb.sv`) run in Icarus as one command, the bench logic. The logic bench drives two copies of the model, one in normal mode and one in test mode, with a sine, a ramp beyond both ends, random inputs, every force code and PD raised in mid-run, and checks DOUT against an independent sum of the decisions, RAWOUT against the decisions, and that both modes give the same code when nothing is forced. The planted fault logic_overlap_carry (an overlap adder that drops its carry) gave 3,547 failures in a `signoff sim` run of the bench logic on a patched copy.
+
+`scripts/flow.py` (`make flow`, and the bench flow) takes birsta_logic through the kit's stock OpenROAD flow on ihp-sg13g2 and times it at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate on a 50 ns clock. In a `signoff sim` run of the bench flow before the CI run, the routed logic had a worst setup slack of 13.47 ns (PD recovery at the falling-edge captures, slow corner), a worst hold slack of 0.121 ns (fast corner) and no routing or antenna violations, on a die of 116.5 x 116.5 um with 61 flip-flops. The flow's power report at 20 MHz gives 0.121 mW at the fast corner with its default switching activity; this is the logic alone, not part of the transistor power row. The routed logic is drawn in `doc/img/logic_layout.png`.
+
 ## Simulation time
 
 The whole-converter benches take the bias levels from a first operating point with PD low, start the transient with every CMFB control node at VBP and every OTA output at VCM, hold PD high for the first 0.1 ns to clear the logic, and run six periods before the trim. The solver is method=trap with KLU, reltol 1e-3, trtol 10, a maximum step of 1 ns and a node shunt of 1e11 ohm. Each whole-converter run prints its CPU seconds and ngspice's counters (`rusage all`) per period. The staircase at tt (87 periods) took 7.5 s a period with two other simulations on the eight cores, and 948 Newton iterations, 160 accepted and 32 rejected time points a period with trtol 7, or 896, 142 and 25 with trtol 10, with the same codes. The 3 ns after each of the two clock edges take about 80 % of the iterations, the quiet parts of the phases about 3 a point at the 1 ns maximum step.
