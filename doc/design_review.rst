@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Noise of 0.15 LSB rms and 0.5 LSB peak of tracking distortion, each at its first allocation, put the model at 44.5 to 45.0 dB against the 46 dB row.
      - misses a row
      - Errors are budgeted as powers: noise 0.08 LSB rms, tracking 0.14 LSB peak at 2 MHz, back-end gain and step 0.5 %, 47.3 dB in total.
-     - sndr and sfdr rows on the model, with a run that prints the loss of each source alone (not built yet, listed in signoff/pending)
+     - sndr and sfdr rows on the model at every corner, and make model-budget, which prints the SNDR that each source alone takes
    * - R2
      - 60 dB over +/-0.25 V at ss_cold needs gm ro of 63 from four devices 25 mV past their knee.
      - misses a row
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - At 3 kohm of input-gate resistance at ss_cold, tracking distortion costs the real converter 2.6 dB, while the model has no input for it and still reads 47.7 dB.
      - misses a row unseen
      - The stage-1 input gates are sized for 0.85 kohm at mid-rail at ss_cold. The model must take a measured tracking error from a stage1_mdac bench that samples a 2 MHz sine through 100 ohm at every corner.
-     - not built yet (the model lands later), listed in signoff/pending
+     - tracking bench and its project row at every corner, whose time constant and third-order term the model takes through the characterisation; the row misses at ss_cold (0.233 LSB against 0.14) and is listed in signoff/pending
    * - S2
      - Normal residues reach +/-0.5 V differential, while gain was required only to +/-0.35 V, so an amplifier that falls to 40 dB at 0.22 V per side passes the planned gain bench with 2.2 % of real error.
      - misses a row unseen

@@ -119,7 +119,7 @@ The reset test (`sim/reset_tb.sv`) and the self-checking logic bench (`sim/logic
 
 The whole-converter benches take the bias levels from a first operating point with PD low, start the transient with every CMFB control node at VBP and every OTA output at VCM, hold PD high for the first 0.1 ns to clear the logic, and run six periods before the trim. The solver is method=trap with KLU, reltol 1e-3, trtol 10, a maximum step of 1 ns and a node shunt of 1e11 ohm. Each whole-converter run prints its CPU seconds and ngspice's counters (`rusage all`) per period. The staircase at tt (87 periods) took 7.5 s a period with two other simulations on the eight cores, and 948 Newton iterations, 160 accepted and 32 rejected time points a period with trtol 7, or 896, 142 and 25 with trtol 10, with the same codes. The 3 ns after each of the two clock edges take about 80 % of the iterations, the quiet parts of the phases about 3 a point at the 1 ns maximum step.
 
-Run lengths: the staircase and function benches pick the trim code as a tester does and leave its confirmation to the dnl bench (87 and 96 periods in place of 103 and 112); the dnl bench runs its coarse search while the trim words come out of the pipeline and its confirmation while the coarse words do (107 periods in place of 117); the trim bench warms up for six periods in place of eight (26 periods, step_error_pct within 0.003 % of eight at tt and ss_cold). The trim bench loads stage 1 with the sampling side of stage 2 (its MDAC and its comparators' gates), which leaves out the stage-2 OTA, decision cell and latches that act only after the residue is read: 38 % less CPU time at tt, residues within 0.05 mV. It runs gear, after two void runs on trap at a crossing. The comparator bench integrates with gear, which runs the comparator decisions that stopped trap with a time step too small, starts the back-end and flash operating points with source stepping at once, and finds each threshold in seven bisection steps to 1 mV. `signoff/birsta.toml` lists the benches longest first, so that the whole-converter runs start at once. Tried and dropped, with their records in doc/failures.rst: reltol 2e-3 (14 % fewer iterations, equal codes, residues within 0.06 mV), trtol 14 (12 % fewer) and chgtol 1e-13, which each stopped a converter bench with a time step too small in the clock generator, itl4 20, abstol 1e-10 and vntol 1e-5 (within 1.3 % of the iterations of the default), and one trim zero for all sixteen codes.
+Run lengths: the staircase and function benches pick the trim code as a tester does and leave its confirmation to the dnl bench (87 and 96 periods in place of 103 and 112); the dnl bench runs its coarse search while the trim words come out of the pipeline and its confirmation while the coarse words do (107 periods in place of 117); the trim bench warms up for six periods in place of eight (26 periods, step_error_pct within 0.003 % of eight at tt and ss_cold). The trim bench loads stage 1 with the sampling side of stage 2 (its MDAC and its comparators' gates), which leaves out the stage-2 OTA, decision cell and latches that act only after the residue is read: 38 % less CPU time at tt, residues within 0.05 mV. It runs gear, after two void runs on trap at a crossing. The comparator bench integrates with gear, which runs the comparator decisions that stopped trap with a time step too small, starts the back-end and flash operating points with source stepping at once, and finds each threshold in seven bisection steps to 1 mV. signoff starts the benches in the order of the rows of the limits file, so the whole-converter runs start after the comparator bench, about 11 minutes into the run on eight cores. Tried and dropped, with their records in doc/failures.rst: reltol 2e-3 (14 % fewer iterations, equal codes, residues within 0.06 mV), trtol 14 (12 % fewer) and chgtol 1e-13, which each stopped a converter bench with a time step too small in the clock generator, itl4 20, abstol 1e-10 and vntol 1e-5 (within 1.3 % of the iterations of the default), and one trim zero for all sixteen codes.
 
 The CI run took 2,186 s of wall time on eight cores and about 15,000 CPU-seconds, measured per run folder by `scripts/cpu_table.py` (a run is one ngspice thread, and the cores were not oversubscribed). The plan's budget for this point is 11,000, which is not met, and a machine of two cores would need about two hours, at CI's limit (listed as cpu-budget in `signoff/pending`). An earlier clean-clone run, with other simulations sharing the machine, counted about 21,000.
 
