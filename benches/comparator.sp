@@ -175,8 +175,10 @@ xtap5 t5 0 cparasitic c=240f
 * the degeneration first, then the ladder) and the run stopped with a time step too small, reported at
 * vrefp or vrefn, in 5 of 80 runs; gear ran all of them, at about 14 % more Newton iterations
 .option method=gear
-* trtol 10, which the other benches use, moved a stage-1 threshold at tt by 4 mV through one bisection step
-.option trtol=7
+* trtol 10, which the other benches use, moved a stage-1 threshold at tt by 4 mV through one bisection step.
+* Newton stopped with a time step too small in 2 of 80 runs as a latch resolved (tt sample 20, ss_cold sample 2);
+* abstol 1e-10 and vntol 1e-5 ran both and left every threshold of the other 19 tt samples unchanged
+.option trtol=7 abstol=1e-10 vntol=1e-5
 
 .nodeset v(vbn)=0.33 v(vbnc)=0.59 v(vbp)=0.74 v(vbpc)=0.49
 .save v(vdd) v(q0) v(q1)

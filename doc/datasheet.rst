@@ -182,127 +182,127 @@ Each row below is one figure of the specification or of the project, with its li
 
        Stage-1 residue error 22 ns into the amplify phase, full-scale step
      - at most 2 mV
-     - CI
-     - 0.36
-     - CI
-     - CI
+     - 0.130
+     - 0.259
+     - 0.154
+     - 0.075
      - extracted, settling
    * - stage1_residue
 
        Stage-1 residue shortfall before trim, signed
      - -0.5 to 3.25 %
-     - CI
-     - CI
-     - CI
-     - CI
+     - 1.12
+     - 1.88
+     - 1.02
+     - 0.91
      - extracted, settling
    * - ota1_pm_dm
 
        Stage-1 OTA differential-loop phase margin
      - at least 55 deg
-     - CI
-     - CI
-     - CI
-     - 80.5 (schematic)
+     - no figure
+     - no figure
+     - no figure
+     - no figure
      - extracted, loop1 (the extracted OTA gives no figure, a tool item in signoff/pending)
    * - ota1_pm_cm
 
        Stage-1 OTA common-mode-loop phase margin
      - at least 55 deg
-     - CI
-     - CI
-     - CI
-     - 99.4 (schematic)
+     - no figure
+     - no figure
+     - no figure
+     - no figure
      - extracted, loop1 (as above)
    * - trim_step
 
        Worst departure of a trim code from its ideal step, 10 samples
      - at most 0.125 %
-     - CI
+     - 0.076
+     - 0.103
      - 0.100
-     - CI
-     - CI
+     - 0.031
      - extracted, trim
    * - ota2_pm_dm
 
        Back-end OTA differential-loop phase margin, heavy and light load
      - at least 55 deg
-     - CI
-     - CI
-     - CI
-     - 68.0
+     - 69.2
+     - 69.8
+     - 71.7
+     - 68.1
      - schematic, loop2
    * - ota2_pm_cm
 
        Back-end OTA common-mode-loop phase margin, heavy and light load
      - at least 55 deg
-     - CI
-     - CI
-     - CI
-     - 93.0
+     - 90.3
+     - 90.5
+     - 89.8
+     - 90.3
      - schematic, loop2
    * - gain
 
        Interstage gain error of stages 2 to 6, 10 samples
      - at most 1 %
-     - CI
-     - 1.74 (missed)
-     - CI
-     - CI
+     - 0.94
+     - **1.58** (missed)
+     - 0.97
+     - 0.84
      - schematic, gain
    * - threshold
 
        Sub-ADC threshold error, every sub-ADC, 20 samples
      - at most 70 mV
-     - CI
-     - CI
-     - CI
-     - 118.5 (missed)
+     - 35 (stage 1 31, back end 35, flash 35)
+     - 37 (33, 37, 37)
+     - 43 (27, 23, 43)
+     - 35 (31, 35, 35)
      - extracted comparator, comparator
    * - tracking
 
        Stage-1 sampling of a 2 MHz full-scale sine through 100 ohm, peak error
      - at most 0.14 LSB
-     - CI
-     - CI
-     - CI
-     - CI
+     - 0.022
+     - 0.087
+     - **0.233** (missed)
+     - 0.004
      - extracted, tracking
    * - clock_gap_min
 
        Non-overlap gap, shortest
      - at least 0.7 ns
-     - CI
-     - CI
-     - CI
-     - 0.744
+     - 1.035
+     - 1.457
+     - 1.357
+     - 0.746
      - schematic, clockgen
    * - clock_gap_max
 
        Non-overlap gap, longest
      - at most 1.5 ns
-     - CI
+     - 1.036
      - 1.464
-     - CI
-     - CI
+     - 1.362
+     - 0.751
      - schematic, clockgen
    * - clock_early_min
 
        Early-phase lead, shortest
      - at least 0.3 ns
-     - CI
-     - CI
-     - CI
-     - CI
+     - 0.434
+     - 0.584
+     - 0.510
+     - 0.330
      - schematic, clockgen
    * - clock_early_max
 
        Early-phase lead, longest
      - at most 0.6 ns
-     - CI
-     - CI
-     - CI
-     - CI
+     - 0.435
+     - 0.585
+     - 0.512
+     - 0.331
      - schematic, clockgen
    * - cmfb_startup
 
@@ -310,14 +310,14 @@ Each row below is one figure of the specification or of the project, with its li
      - at most 15 periods
      - not run
      - not run
-     - CI
-     - 17 (missed)
+     - 12 from 0 V, 8 from VDD
+     - 14 from 0 V, 7 from VDD
      - schematic, startup
    * - function
 
        Worst code error from a fitted -1 dBFS sine, trimmed
      - at most 1.5 LSB
-     - 0.55
+     - 0.594 (trim code 7, SNDR of the 64 samples 49.1 dB)
      - not run
      - not run
      - not run
@@ -326,7 +326,7 @@ Each row below is one figure of the specification or of the project, with its li
 
        From every supply, reference and bias pin at 20 MS/s
      - at most 6.2 mW
-     - 1.82
+     - 1.87
      - not run
      - not run
      - not run
@@ -335,26 +335,26 @@ Each row below is one figure of the specification or of the project, with its li
 
        Worst code error of 32 levels from the best-fit line, trimmed
      - at most 1.5 LSB
-     - CI
-     - CI
-     - CI
-     - CI
+     - 0.581 (code 7)
+     - 0.881 (code 9)
+     - 0.585 (code 7)
+     - 0.601 (code 7)
      - extracted, staircase
    * - wake
 
        From the release of PD until every code is settled
      - at most 1000 ns
-     - CI
-     - 960
-     - CI
-     - CI
+     - 660
+     - 660
+     - 610
+     - 610
      - extracted, staircase
    * - dnl
 
        Worst DNL at both stage-1 transitions, 1/8-LSB DC sweep, trimmed
      - at most 0.6 LSB
      - not run
-     - 0.125
+     - 0.125 at both transitions (code 9)
      - not run
      - not run
      - extracted, dnl
@@ -362,58 +362,58 @@ Each row below is one figure of the specification or of the project, with its li
 
        Worst code difference of the model from the transistors on the staircase
      - at most 1 LSB
-     - CI
-     - CI
-     - CI
-     - CI
+     - 1
+     - 1
+     - 1
+     - 1
      - model against extracted, staircase
    * - sndr
 
        SNDR near fs/10 at -1 dBFS, 1024-point coherent FFT, trimmed
      - at least 46 dB
-     - CI
-     - CI
-     - CI
-     - CI
+     - 48.29
+     - 47.79
+     - 46.85
+     - 48.41
      - model, spectrum
    * - trim_model
 
        Share of 200 stage-1 step errors that the trim leaves more than one step from ideal
      - at most 5 %
-     - CI
-     - CI
-     - CI
-     - CI
+     - 4.0
+     - **5.5** (missed)
+     - **9.0** (missed)
+     - **7.0** (missed)
      - model, spectrum
    * - sndr_untrimmed
 
        SNDR before trim (stretch)
      - at least 43 dB
-     - CI
-     - CI
-     - CI
-     - CI
+     - 46.68
+     - 45.29
+     - 45.53
+     - 47.01
      - model, spectrum
    * - sfdr
 
        SFDR after trim (stretch)
      - at least 58 dB
-     - CI
-     - CI
-     - CI
-     - CI
+     - 66.11
+     - 60.21
+     - **52.32** (missed)
+     - 66.66
      - model, spectrum
    * - backend_a0
 
        Back-end OTA open-loop gain at +/-0.175 V per side (stretch)
      - at least 55 dB
-     - CI
-     - 46.4
-     - CI
-     - CI
+     - **50.7**
+     - **46.4**
+     - **50.7**
+     - **52.2**
      - schematic, ota_gain_curve
 
-The figures come from the clean-clone CI run CIRUN, in which ``signoff run`` judged every row of signoff/birsta.toml.
+The figures come from the clean-clone CI run of d52f35e on 2026-12-22 (``.ci/run``), in which ``signoff run`` judged every row of signoff/birsta.toml at every corner, except threshold. In that run 2 of the 80 comparator runs stopped with a time step too small, so threshold comes from a ``signoff sim`` run of the comparator bench at the four corners with its 20 samples after its Newton tolerances were loosened, which left the thresholds of the runs that had finished unchanged.
 
 Logic
 -----
@@ -463,7 +463,7 @@ birsta_logic is synthesisable SystemVerilog. The transistor testbenches leave it
 
        Failed checks of the self-checking bench around the model
      - 0
-     - CI
+     - 0
      - RTL and model, logic
 
 Test mode and RAWOUT
@@ -515,19 +515,19 @@ Plots
 
 .. figure:: img/datasheet_staircase.png
 
-   The 32-level staircase at ss with its best-fit line, and the error of each level in LSB, for the transistors (extracted) and for the model at the same trim code (staircase bench, CIRUN).
+   The 32-level staircase at ss with its best-fit line, and the error of each level in LSB, for the transistors (extracted) and for the model at the same trim code (staircase bench, the CI run of d52f35e).
 
 .. figure:: img/datasheet_dnl.png
 
-   DOUT against input and the DNL of each whole code at both stage-1 transitions at ss, from the 1/8-LSB DC sweep (dnl bench, extracted, CIRUN). The dotted line marks the D1 change, and the codes next to it, which the dnl row judges, are drawn in orange.
+   DOUT against input and the DNL of each whole code at both stage-1 transitions at ss, from the 1/8-LSB DC sweep (dnl bench, extracted, the CI run of d52f35e). The dotted line marks the D1 change, and the codes next to it, which the dnl row judges, are drawn in orange.
 
 .. figure:: img/datasheet_spectrum.png
 
-   Spectrum of the model at its worst corner, the one with the lowest SNDR, for a -1 dBFS sine of 103 cycles in 1024 samples at 20 MS/s, after trim (spectrum bench, model, CIRUN).
+   Spectrum of the model at its worst corner, the one with the lowest SNDR, for a -1 dBFS sine of 103 cycles in 1024 samples at 20 MS/s, after trim (spectrum bench, model, the CI run of d52f35e).
 
 .. figure:: img/backend_ota_gain.png
 
-   Open-loop gain of the back-end OTA against output level per side, one curve a corner (ota_gain_curve bench, schematic, CIRUN). The dotted lines mark +/-0.175 V and the dashed line the 55 dB of the backend_a0 stretch row.
+   Open-loop gain of the back-end OTA against output level per side, one curve a corner (ota_gain_curve bench, schematic, the CI run of d52f35e). The dotted lines mark +/-0.175 V and the dashed line the 55 dB of the backend_a0 stretch row.
 
 .. figure:: img/stage1_ota_layout.png
 

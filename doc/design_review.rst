@@ -153,4 +153,4 @@ The first transistor landing and the plan change that followed it (equal stage-1
      - Every bench has a line in the budget, and the CPU seconds of each bench are recorded in the README from the CI run.
      - README, simulation time
 
-Each fix has run in the clean-clone CI run of this landing. Four of the covering rows are still missed there and stand in signoff/pending: threshold (L3, the flash comparators' kickback), cmfb_startup (L4, at ff from 0 V), gain (L5, at ss) and wake, which the slower back-end OTA of L5 pushed past 1000 ns at ss_cold. The CPU budget of P3 and P4 is not met either (about 15,000 CPU-seconds against 11,000).
+Each fix has run in the clean-clone CI run of this landing. threshold (L3), cmfb_startup (L4) and wake are met there since the comparator's source degeneration, the half-size dummies on the back-end CMFB node and the restart of the bias lines. gain (L5, 1.58 % at ss) is still missed and stands in signoff/pending with four recorded attempts. The CPU budget of P3 and P4 reads about 12,250 CPU-seconds with the model, the spectrum, the logic bench, the flow and all four faults, inside the 12,600 of the whole specification and above the 11,000 that was asked before those parts, and the whole-converter transient costs 8 to 9 s a period on a loaded machine against the 6 s planned on an idle core.

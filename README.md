@@ -14,28 +14,33 @@ Birsta is an 8-bit, 20 MS/s pipelined ADC for the I or Q baseband of a zero-IF r
 
 ## Results
 
-The figures below come from the clean-clone CI run of this landing (`.ci/run`, `signoff run` on every configuration in `signoff/`). stage1_ota, stage1_mdac, stage1_trim and comparator are drawn, and every bench that holds them simulates their extracted layouts (Magic's capacitance extraction with the parallel fingers merged, see Layout). Every other cell is schematic with estimated wire loads. "Extracted" below marks figures that rest on the drawn cells.
+The figures below come from the clean-clone CI run of d52f35e (`.ci/run`, `signoff run` on every configuration in `signoff/`), except threshold: 2 of that run's 80 comparator runs stopped with a time step too small, and its figure comes from a `signoff sim` run of the comparator bench at the four corners with its 20 samples after the bench's Newton tolerances were loosened. stage1_ota, stage1_mdac, stage1_trim and comparator are drawn, and every bench that holds them simulates their extracted layouts (Magic's capacitance extraction with the parallel fingers merged, see Layout). Every other cell is schematic with estimated wire loads. "Extracted" below marks figures that rest on the drawn cells, and "model" those of the real-number model, whose parameters the same bench simulates at its corner. `doc/datasheet.rst` gives every figure at every corner.
 
 | Row | Limit | Worst figure | Where | Netlist | Bench |
 |---|---|---|---|---|---|
-| settling | 2 mV | 0.36 mV | ss | extracted | settling |
-| stage1_residue (project row) | -0.5 to 3.25 % | 0.91 to 1.84 % | every corner | extracted | settling |
-| ota1_pm_dm, ota1_pm_cm | 55 deg | no figure on the extraction (signoff/pending, tool); 80.5 and 99.4 deg on the schematic at ff | every corner | schematic | loop1 |
-| trim_step | 0.125 % | 0.100 % | ss, 10 samples | extracted | trim |
-| ota2_pm_dm, ota2_pm_cm | 55 deg | 68.0, 93.0 deg, worse of the heavy and light load | ff | schematic | loop2 |
-| gain | 1 % | 1.74 % at ss, missed; 0.97 % elsewhere | every corner, 10 samples | schematic | gain |
-| threshold | 70 mV | 118.5 mV at ff, missed (flash); stage 1 24.5 mV, back end 64.5 mV | every corner, 20 samples | extracted comparator | comparator |
-| function | 1.5 LSB | 0.55 LSB, trim code 7, SNDR of the 64 samples 49.5 dB | tt | extracted | function |
-| power | 6.2 mW | 1.82 mW | tt | extracted | function |
-| staircase | 1.5 LSB | 0.72 LSB (trim codes 6 to 9) | every corner | extracted | staircase |
-| wake | 1000 ns | 960 ns at ss; no figure at ss_cold and ff, missed | every corner | extracted | staircase |
+| settling | 2 mV | 0.259 mV | ss | extracted | settling |
+| stage1_residue (project row) | -0.5 to 3.25 % | 0.91 to 1.88 % | every corner | extracted | settling |
+| ota1_pm_dm, ota1_pm_cm | 55 deg | no figure on the extraction (signoff/pending, tool); 74.3 and 106.8 deg on the schematic at the crossings | every corner | schematic | loop1 |
+| trim_step | 0.125 % | 0.103 % | ss, 10 samples | extracted | trim |
+| ota2_pm_dm, ota2_pm_cm | 55 deg | 68.1, 89.8 deg, worse of the heavy and light load | ff, ss_cold | schematic | loop2 |
+| gain | 1 % | 1.58 % at ss, missed; 0.97 % elsewhere | every corner, 10 samples | schematic | gain |
+| threshold | 70 mV | 43 mV at ss_cold (flash); stage 1 33 mV, back end 37 mV | every corner, 20 samples | extracted comparator | comparator |
+| tracking (project row) | 0.14 LSB | 0.233 LSB at ss_cold, missed; 0.087 at ss | every corner | extracted | tracking |
+| function | 1.5 LSB | 0.594 LSB, trim code 7, SNDR of the 64 samples 49.1 dB | tt | extracted | function |
+| power | 6.2 mW | 1.87 mW | tt | extracted | function |
+| staircase | 1.5 LSB | 0.881 LSB at ss (trim codes 7 to 9) | every corner | extracted | staircase |
+| model_agreement | 1 LSB | 1 LSB | every corner | model against extracted | staircase |
+| wake | 1000 ns | 660 ns | tt, ss | extracted | staircase |
 | dnl | 0.6 LSB | 0.125 LSB at both transitions (1/8 LSB resolution) | ss | extracted | dnl |
-| clock rows (project) | gap 0.7 to 1.5 ns, lead 0.3 to 0.6 ns | gap 0.744 to 1.464 ns, lead 0.331 to 0.585 ns | every corner | schematic | clockgen |
-| cmfb_startup (project) | 15 periods | 17 at ff from 0 V, missed; 8 to 13 otherwise | ss_cold, ff | schematic | startup |
-| logic_reset | 0 | 0 unknown outputs | | RTL | logic |
-| model_agreement, sndr, trim_model, logic_bench, flow rows | | not built yet | | | |
+| sndr | 46 dB | 46.85 dB | ss_cold | model | spectrum |
+| sndr_untrimmed, sfdr (stretch) | 43 dB, 58 dB | 45.29 dB at ss; 52.32 dB at ss_cold, missed (third harmonic) | every corner | model | spectrum |
+| trim_model | 5 % | 9 % at ss_cold, missed; 7 % at ff, 5.5 % at ss, 4 % at tt | every corner | model | spectrum |
+| clock rows (project) | gap 0.7 to 1.5 ns, lead 0.3 to 0.6 ns | gap 0.746 to 1.464 ns, lead 0.330 to 0.585 ns | every corner | schematic | clockgen |
+| cmfb_startup (project) | 15 periods | 14 at ff from 0 V; 7 to 12 otherwise | ss_cold, ff | schematic | startup |
+| logic_reset, logic_bench | 0 | 0 unknown outputs, 0 failed checks | | RTL, and RTL around the model | logic |
+| flow_setup, flow_hold, flow_route | 0 | 13.47 ns, 0.121 ns, 0 violations | slow, fast | routed logic | flow |
 
-The back-end OTA's open-loop gain against output level is plotted in `doc/img/backend_ota_gain.png`, and its stretch row (55 dB at +/-0.175 V per side) reads 46.4 dB at ss. The function bench gave the same figures (0.544 LSB, SNDR 49.69 dB, trim code 6) with a maximum time step of 1 ns and of 0.5 ns (`BIRSTA_TMAX=0.5e-9`), and the settling bench moved by less than 1 uV (`signoff sim` runs at tt before the CI run).
+Every planted fault was caught in the CI run: ota1_tail_ratio by stage1_residue (4.2 to 12.2 %), backend_cs_unit by sndr (33.3 to 33.4 dB), logic_overlap_carry by logic_bench (3,547 failed checks), and layout_tail_via by the LVS of `signoff/stage1_ota.toml`. The back-end OTA's open-loop gain against output level is plotted in `doc/img/backend_ota_gain.png`, and its stretch row (55 dB at +/-0.175 V per side) reads 46.4 dB at ss. The function bench gave the same figures (0.544 LSB, SNDR 49.69 dB, trim code 6) with a maximum time step of 1 ns and of 0.5 ns (`BIRSTA_TMAX=0.5e-9`), and the settling bench moved by less than 1 uV (`signoff sim` runs at tt before an earlier CI run, on the design before the bias-line restart).
 
 ## Getting started
 
@@ -111,9 +116,9 @@ The planted fault layout_tail_via leaves out one via of the OTA's tail and is ca
 
 ## Logic
 
-The reset test (`sim/reset_tb.sv`) and the self-checking logic bench (`sim/logic_tb.sv`) run in Icarus as one command, the bench logic. The logic bench drives two copies of the model, one in normal mode and one in test mode, with a sine, a ramp beyond both ends, random inputs, every force code and PD raised in mid-run, and checks DOUT against an independent sum of the decisions, RAWOUT against the decisions, and that both modes give the same code when nothing is forced. The planted fault logic_overlap_carry (an overlap adder that drops its carry) gave 3,547 failures in a `signoff sim` run of the bench logic on a patched copy.
+The reset test (`sim/reset_tb.sv`) and the self-checking logic bench (`sim/logic_tb.sv`) run in Icarus as one command, the bench logic. The logic bench drives two copies of the model, one in normal mode and one in test mode, with a sine, a ramp beyond both ends, random inputs, every force code and PD raised in mid-run, and checks DOUT against an independent sum of the decisions, RAWOUT against the decisions, and that both modes give the same code when nothing is forced. The planted fault logic_overlap_carry (an overlap adder that drops its carry) gave 3,547 failed checks in the faults check of the CI run.
 
-`scripts/flow.py` (`make flow`, and the bench flow) takes birsta_logic through the kit's stock OpenROAD flow on ihp-sg13g2 and times it at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate on a 50 ns clock. In a `signoff sim` run of the bench flow before the CI run, the routed logic had a worst setup slack of 13.47 ns (PD recovery at the falling-edge captures, slow corner), a worst hold slack of 0.121 ns (fast corner) and no routing or antenna violations, on a die of 116.5 x 116.5 um with 61 flip-flops. The flow's power report at 20 MHz gives 0.121 mW at the fast corner with its default switching activity; this is the logic alone, not part of the transistor power row. The routed logic is drawn in `doc/img/logic_layout.png`.
+`scripts/flow.py` (`make flow`, and the bench flow) takes birsta_logic through the kit's stock OpenROAD flow on ihp-sg13g2 and times it at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate on a 50 ns clock. In the CI run, the routed logic had a worst setup slack of 13.47 ns (PD recovery at the falling-edge captures, slow corner), a worst hold slack of 0.121 ns (fast corner) and no routing or antenna violations, on a die of 116.5 x 116.5 um with 61 flip-flops. The flow's power report at 20 MHz gives 0.121 mW at the fast corner with its default switching activity; this is the logic alone, not part of the transistor power row. The routed logic is drawn in `doc/img/logic_layout.png`.
 
 ## Simulation time
 
@@ -121,23 +126,21 @@ The whole-converter benches take the bias levels from a first operating point wi
 
 Run lengths: the staircase and function benches pick the trim code as a tester does and leave its confirmation to the dnl bench (87 and 96 periods in place of 103 and 112); the dnl bench runs its coarse search while the trim words come out of the pipeline and its confirmation while the coarse words do (107 periods in place of 117); the trim bench warms up for six periods in place of eight (26 periods, step_error_pct within 0.003 % of eight at tt and ss_cold). The trim bench loads stage 1 with the sampling side of stage 2 (its MDAC and its comparators' gates), which leaves out the stage-2 OTA, decision cell and latches that act only after the residue is read: 38 % less CPU time at tt, residues within 0.05 mV. It runs gear, after two void runs on trap at a crossing. The comparator bench integrates with gear, which runs the comparator decisions that stopped trap with a time step too small, starts the back-end and flash operating points with source stepping at once, and finds each threshold in seven bisection steps to 1 mV. signoff starts the benches in the order of the rows of the limits file, so the whole-converter runs start after the comparator bench, about 11 minutes into the run on eight cores. Tried and dropped, with their records in doc/failures.rst: reltol 2e-3 (14 % fewer iterations, equal codes, residues within 0.06 mV), trtol 14 (12 % fewer) and chgtol 1e-13, which each stopped a converter bench with a time step too small in the clock generator, itl4 20, abstol 1e-10 and vntol 1e-5 (within 1.3 % of the iterations of the default), and one trim zero for all sixteen codes.
 
-The CI run took 2,186 s of wall time on eight cores and about 15,000 CPU-seconds, measured per run folder by `scripts/cpu_table.py` (a run is one ngspice thread, and the cores were not oversubscribed). The plan's budget for this point is 11,000, which is not met, and a machine of two cores would need about two hours, at CI's limit (listed as cpu-budget in `signoff/pending`). An earlier clean-clone run, with other simulations sharing the machine, counted about 21,000.
+A clean-clone CI run of d52f35e took 1,878 s of wall time on eight cores and about 12,250 CPU-seconds: 11,603 in the run folders of `signoff/birsta.toml` (`scripts/cpu_table.py`, a run is one ngspice thread and the cores were not oversubscribed), 484 in the fault runs and about 160 for the tests, the layouts and the four analog configurations. Its only failure was the threshold row, where 2 of the 80 comparator runs stopped with a time step too small; the comparator bench has since run with looser Newton tolerances (doc/failures.rst). The plan's budget for the whole specification is 12,600 CPU-seconds, and 11,000 was asked before the model, the spectrum, the logic bench, the flow and two faults were added, which took about 1,200 of the total. A machine of two cores would need about 105 minutes, inside CI's 120. The whole-converter runs printed 8.1 to 9.0 s of CPU per 50 ns period with eight simulations on eight cores, and the staircase at tt 7.5 s with two others (before trtol 10), against the plan's 6 s on an idle core, which is not met (cpu-budget in `signoff/pending`).
 
 | Bench | Runs | CPU-seconds | Plan |
 |---|---|---|---|
-| staircase | 4 | 3,983 | 2,700 |
-| comparator (stage 1, back end and flash in turn) | 80 | 3,386 | 2,400 |
-| trim (28 periods, bench clock phases) | 40 | 2,971 | 2,000 |
-| dnl | 2 | 2,288 | 1,450 |
-| function | 1 | 1,061 | 650 |
-| gain | 40 | 276 | |
-| settling | 4 | 244 | |
-| loop2, loop1, clockgen, startup, ota_gain_curve | 20 | 380 | 1,300 with gain and settling |
-| fault ota1_tail_ratio (settling at four corners) | 4 | about 250 | 800 |
-| analog configurations | 4 | about 60 | 400 |
-
-The whole-converter runs printed 9.3 to 10.0 s of CPU per 50 ns period (`sec_per_period`) with eight simulations on eight cores. No run here had the machine to itself, so the plan's 6 s per period on an idle core was not measured. The extracted cells add devices and wiring nodes to every bench that holds them, and the comparator bench now runs three cases where it ran one.
+| staircase, with the model's characterisation at its corner | 4 | 3,271 | 2,700 |
+| comparator (stage 1, back end and flash in turn) | 80 | 2,718 | 2,400 |
+| dnl | 2 | 1,887 | 1,450 |
+| trim (26 periods, stage 1 and the sampling side of stage 2) | 40 | 1,540 | 2,000 |
+| function | 1 | 840 | 650 |
+| gain, settling, loop2, clockgen, loop1, startup, ota_gain_curve, tracking | 72 | 955 | 1,300 |
+| spectrum on the model, with its characterisation | 4 | 318 | 400 |
+| faults ota1_tail_ratio, backend_cs_unit, logic_overlap_carry | 9 | 484 | 800 |
+| flow and logic | 2 | 75 | 500 |
+| analog configurations, tests and layouts | | about 160 | 400 |
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet (the real-number model, the tracking bench, the OpenROAD flow, the logic bench, two planted faults, the crossings run and the datasheet), and the CPU budget. The block benches were run once outside CI at the crossings of the specification's ranges (`make crossings`, record in `doc/crossings.rst`), on the design before the back-end CMFB dummies, the bias-line restart and the comparator's source degeneration; their misses are listed under crossings in `signoff/pending`. The design review of the plan and its status is in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.rst`.
+Every part of the specification is built. `signoff/pending` lists the rows that are not met, each with its best figure: gain at ss (four recorded attempts), tracking at ss_cold and trim_model at ss, ss_cold and ff (no attempt yet), the stage-1 phase margins that signoff cannot measure on the extraction (tool), the misses of the crossings run, and the CPU budget. The block benches were run once outside CI at the crossings of the specification's ranges (`make crossings`, record in `doc/crossings.rst`). The design review of the plan and its status is in `doc/design_review.rst`, the design failures met so far are in `doc/failures.rst`, and `doc/datasheet.rst` is the converter's reference manual.
