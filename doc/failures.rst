@@ -217,3 +217,6 @@ Negative settling at ff
 
 Characterisation stopped by an unequal sampling capacitor
    The planted fault backend_cs_unit (a third unit in one back-end Cs) stopped the characterisation, because the loop gain that it reported assumes equal sampling and feedback capacitors, and then the spectrum bench, whose search for the matched stage-1 step covered only a 10 % back-end gain error. A run that gives no figure catches nothing. The loop gain is now reported only where the formula holds, and the search covers 25 %.
+
+Comparator runs stopped as a latch resolved
+   In a clean-clone CI run, 2 of the 80 comparator runs (tt sample 20 at 234 ns, ss_cold sample 2 at 1035 ns, each within 1.4 ns of a comparator clock edge) stopped with a time step too small on gear, which left the threshold row without a figure. gmin 1e-10 and itl4 30 each still stopped one of them. abstol 1e-10 with vntol 1e-5 ran both, left every threshold of the other 19 samples at tt unchanged, and then ran all 80 runs at the four corners; the comparator bench now uses them.
