@@ -9,8 +9,9 @@ rpd pd_src pd 100
 xdut clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb ck1 ck2 vdd 0 clockgen
 
 * switch gates of six stages
-xl1 p1 0 cap_cmim w=14u l=14u
-xl1b p1b 0 cap_cmim w=14u l=14u
+* p1 and p1b carry the stage-1 input gates, about 0.1 and 0.19 pF more since they were made twice as wide
+xl1 p1 0 cap_cmim w=16.2u l=16.2u
+xl1b p1b 0 cap_cmim w=18u l=18u
 xl2 p2 0 cap_cmim w=14u l=14u
 xl2b p2b 0 cap_cmim w=14u l=14u
 xl1e p1e 0 cap_cmim w=8u l=8u

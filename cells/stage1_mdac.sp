@@ -41,15 +41,16 @@ xd19 VSS VSS cap_cmim w=5.75u l=5.75u
 xd20 VSS VSS cap_cmim w=5.75u l=5.75u
 
 * input sampling gates
-* l=0.3u has the lowest mid-rail resistance, 1.7 kohm each at ss_cold, 0.85 kohm for both branches
-xsfpn VINP PS bfp VSS sg13_lv_nmos w=5u l=0.3u ng=2
-xsfpp VINP PSB bfp VDD sg13_lv_pmos w=10u l=0.3u ng=4
-xsspn VINP PS bsp VSS sg13_lv_nmos w=5u l=0.3u ng=2
-xsspp VINP PSB bsp VDD sg13_lv_pmos w=10u l=0.3u ng=4
-xsfnn VINN PS bfn VSS sg13_lv_nmos w=5u l=0.3u ng=2
-xsfnp VINN PSB bfn VDD sg13_lv_pmos w=10u l=0.3u ng=4
-xssnn VINN PS bsn VSS sg13_lv_nmos w=5u l=0.3u ng=2
-xssnp VINN PSB bsn VDD sg13_lv_pmos w=10u l=0.3u ng=4
+* l=0.3u has the lowest mid-rail resistance; twice the first width (1.7 kohm each at ss_cold) for the tracking
+* of a 2 MHz full-scale input, whose third harmonic follows the gate resistance
+xsfpn VINP PS bfp VSS sg13_lv_nmos w=10u l=0.3u ng=4
+xsfpp VINP PSB bfp VDD sg13_lv_pmos w=20u l=0.3u ng=8
+xsspn VINP PS bsp VSS sg13_lv_nmos w=10u l=0.3u ng=4
+xsspp VINP PSB bsp VDD sg13_lv_pmos w=20u l=0.3u ng=8
+xsfnn VINN PS bfn VSS sg13_lv_nmos w=10u l=0.3u ng=4
+xsfnp VINN PSB bfn VDD sg13_lv_pmos w=20u l=0.3u ng=8
+xssnn VINN PS bsn VSS sg13_lv_nmos w=10u l=0.3u ng=4
+xssnp VINN PSB bsn VDD sg13_lv_pmos w=20u l=0.3u ng=8
 
 * top plates, opened first on the early phase
 * NMOS only, because at 0.35 V a PMOS never conducts
