@@ -26,10 +26,11 @@ xgap2a p2d P2 VDD VSS sg13g2_dlygate4sd3_1
 xgap2b p2dd p2d VDD VSS sg13g2_dlygate4sd2_1
 xgap2c p2fb p2dd VDD VSS sg13g2_buf_2
 
-* phase drivers, 0.3 pF of switch gates on each main phase
+* phase drivers, 0.3 pF of switch gates on each main phase and 0.1 pF (p1) and 0.19 pF (p1b) more of
+* the stage-1 input gates; buf_16 and inv_16 on p1 hold the gap and the lead at ss, where inv_16 alone slowed p1_i
 xpre1 p1_i p1_n VDD VSS sg13g2_buf_4
-xdrv1 P1 p1_i VDD VSS sg13g2_buf_8
-xdrv1b P1B p1_i VDD VSS sg13g2_inv_8
+xdrv1 P1 p1_i VDD VSS sg13g2_buf_16
+xdrv1b P1B p1_i VDD VSS sg13g2_inv_16
 xpre2 p2_i p2_n VDD VSS sg13g2_buf_4
 xdrv2 P2 p2_i VDD VSS sg13g2_buf_8
 xdrv2b P2B p2_i VDD VSS sg13g2_inv_8
