@@ -92,6 +92,7 @@ extracted: layout
 
 layout-images: layout
 	for cell in $(IMAGE_CELLS); do $(KLAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds doc/img/$${cell}_layout.png || exit 1; done
+	for cell in stage1_mdac stage1_trim; do $(KLAYOUT_PYTHON) scripts/layout_image.py build/gds/$$cell.gds doc/img/$${cell}_layout.png || exit 1; done
 
 signoff: deps extracted
 	$(SIGNOFF) lock
