@@ -220,3 +220,6 @@ Characterisation stopped by an unequal sampling capacitor
 
 Comparator runs stopped as a latch resolved
    In a clean-clone CI run, 2 of the 80 comparator runs (tt sample 20 at 234 ns, ss_cold sample 2 at 1035 ns, each within 1.4 ns of a comparator clock edge) stopped with a time step too small on gear, which left the threshold row without a figure. gmin 1e-10 and itl4 30 each still stopped one of them. abstol 1e-10 with vntol 1e-5 ran both, left every threshold of the other 19 samples at tt unchanged, and then ran all 80 runs at the four corners; the comparator bench now uses them.
+
+Clock rows missed after the stage-1 input gates grew
+   Input gates twice as wide brought the tracking of a 2 MHz full-scale input at ss_cold from 0.233 to 0.128 LSB, and added about 0.1 pF to p1 and 0.19 pF to p1b, so the clock generator's gap reached 1.510 ns and its early lead 0.629 ns at ss (limits 1.5 and 0.6). A stronger p1b inverter alone made both worse, because its larger input slowed the common node p1_i. buf_16 on p1 and inv_16 on p1b together gave 1.463 and 0.584 ns.

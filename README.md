@@ -143,4 +143,4 @@ A clean-clone CI run of d52f35e took 1,878 s of wall time on eight cores and abo
 
 ## Open items
 
-Every part of the specification is built. `signoff/pending` lists the rows that are not met, each with its best figure: gain at ss (four recorded attempts), trim_model at ss, ss_cold and ff (three recorded attempts, doc/attempts/trim_model_*.txt), tracking at ss_cold (one recorded attempt), the stage-1 phase margins that signoff cannot measure on the extraction (tool), the misses of the crossings run, and the CPU budget. The block benches were run once outside CI at the crossings of the specification's ranges (`make crossings`, record in `doc/crossings.rst`). The design review of the plan and its status is in `doc/design_review.rst`, the design failures met so far are in `doc/failures.rst`, and `doc/datasheet.rst` is the converter's reference manual.
+Every part of the specification is built. `signoff/pending` lists the rows that are not met, each with its best figure: gain at ss (four recorded attempts), trim_model at ss, ss_cold and ff (three recorded attempts, doc/attempts/trim_model_*.txt), the stage-1 phase margins that signoff cannot measure on the extraction (tool), the misses of the crossings run, and the CPU budget. The block benches were run once outside CI at the crossings of the specification's ranges (`make crossings`, record in `doc/crossings.rst`). The design review of the plan and its status is in `doc/design_review.rst`, the design failures met so far are in `doc/failures.rst`, and `doc/datasheet.rst` is the converter's reference manual.
