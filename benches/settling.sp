@@ -46,6 +46,9 @@ rinp sinp vinp 100
 rinn sinn vinn 100
 
 .save v(r1p) v(r1n) v(p2)
+* trtol 7, the default, because with the config's trtol 10 the run at ff stopped with a time step too small in the
+* clock generator once its p1 drivers grew; at tt the figure moved from 0.183 to 0.194 mV
+.option trtol=7
 .tran 1n 1050n 0 1n
 .control
 run

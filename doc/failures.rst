@@ -223,3 +223,6 @@ Comparator runs stopped as a latch resolved
 
 Clock rows missed after the stage-1 input gates grew
    Input gates twice as wide brought the tracking of a 2 MHz full-scale input at ss_cold from 0.233 to 0.128 LSB, and added about 0.1 pF to p1 and 0.19 pF to p1b, so the clock generator's gap reached 1.510 ns and its early lead 0.629 ns at ss (limits 1.5 and 0.6). A stronger p1b inverter alone made both worse, because its larger input slowed the common node p1_i. buf_16 on p1 and inv_16 on p1b together gave 1.463 and 0.584 ns.
+
+Settling bench stopped at ff after the clock drivers grew
+   With buf_16 and inv_16 on p1, the settling bench at ff stopped at 55.7 ns with a time step too small at clk_inv in the clock generator, on trap with trtol 10, in a clean-clone CI run; every other bench that holds the clock generator ran. gear ran it but moved the tt figure from 0.183 to 0.065 mV, beyond the 0.1 mV that a solver setting may move it, and abstol 1e-10 with vntol 1e-5 still stopped. trtol 7 ran it (0.119 mV at ff) and moved the tt figure to 0.194 mV, so the settling deck sets trtol 7 for itself.
