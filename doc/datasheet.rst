@@ -182,19 +182,19 @@ Each row below is one figure of the specification or of the project, with its li
 
        Stage-1 residue error 22 ns into the amplify phase, full-scale step
      - at most 2 mV
-     - 0.130
-     - 0.259
-     - 0.154
-     - 0.075
+     - 0.194
+     - 0.409
+     - 0.202
+     - 0.119
      - extracted, settling
    * - stage1_residue
 
        Stage-1 residue shortfall before trim, signed
      - -0.5 to 3.25 %
-     - 1.12
-     - 1.88
-     - 1.02
-     - 0.91
+     - 1.11
+     - 1.86
+     - 1.01
+     - 0.90
      - extracted, settling
    * - ota1_pm_dm
 
@@ -218,10 +218,10 @@ Each row below is one figure of the specification or of the project, with its li
 
        Worst departure of a trim code from its ideal step, 10 samples
      - at most 0.125 %
-     - 0.076
-     - 0.103
-     - 0.100
-     - 0.031
+     - 0.073
+     - 0.101
+     - 0.099
+     - 0.026
      - extracted, trim
    * - ota2_pm_dm
 
@@ -230,7 +230,7 @@ Each row below is one figure of the specification or of the project, with its li
      - 69.2
      - 69.8
      - 71.7
-     - 68.1
+     - 68.0
      - schematic, loop2
    * - ota2_pm_cm
 
@@ -246,7 +246,7 @@ Each row below is one figure of the specification or of the project, with its li
        Interstage gain error of stages 2 to 6, 10 samples
      - at most 1 %
      - 0.94
-     - **1.58** (missed)
+     - **1.57** (missed)
      - 0.97
      - 0.84
      - schematic, gain
@@ -256,52 +256,52 @@ Each row below is one figure of the specification or of the project, with its li
      - at most 70 mV
      - 35 (stage 1 31, back end 35, flash 35)
      - 37 (33, 37, 37)
-     - 43 (27, 23, 43)
+     - 43 (25, 23, 43)
      - 35 (31, 35, 35)
      - extracted comparator, comparator
    * - tracking
 
        Stage-1 sampling of a 2 MHz full-scale sine through 100 ohm, peak error
      - at most 0.14 LSB
-     - 0.022
-     - 0.087
-     - **0.233** (missed)
-     - 0.004
+     - 0.016
+     - 0.050
+     - 0.128
+     - 0.005
      - extracted, tracking
    * - clock_gap_min
 
        Non-overlap gap, shortest
      - at least 0.7 ns
-     - 1.035
-     - 1.457
-     - 1.357
-     - 0.746
+     - 1.015
+     - 1.427
+     - 1.327
+     - 0.733
      - schematic, clockgen
    * - clock_gap_max
 
        Non-overlap gap, longest
      - at most 1.5 ns
-     - 1.036
-     - 1.464
-     - 1.362
-     - 0.751
+     - 1.035
+     - 1.463
+     - 1.361
+     - 0.752
      - schematic, clockgen
    * - clock_early_min
 
        Early-phase lead, shortest
      - at least 0.3 ns
-     - 0.434
-     - 0.584
-     - 0.510
+     - 0.431
+     - 0.573
+     - 0.502
      - 0.330
      - schematic, clockgen
    * - clock_early_max
 
        Early-phase lead, longest
      - at most 0.6 ns
-     - 0.435
-     - 0.585
-     - 0.512
+     - 0.433
+     - 0.584
+     - 0.510
      - 0.331
      - schematic, clockgen
    * - cmfb_startup
@@ -317,7 +317,7 @@ Each row below is one figure of the specification or of the project, with its li
 
        Worst code error from a fitted -1 dBFS sine, trimmed
      - at most 1.5 LSB
-     - 0.594 (trim code 7, SNDR of the 64 samples 49.1 dB)
+     - 0.540 (trim code 7, SNDR of the 64 samples 49.5 dB)
      - not run
      - not run
      - not run
@@ -326,7 +326,7 @@ Each row below is one figure of the specification or of the project, with its li
 
        From every supply, reference and bias pin at 20 MS/s
      - at most 6.2 mW
-     - 1.87
+     - 1.88
      - not run
      - not run
      - not run
@@ -338,7 +338,7 @@ Each row below is one figure of the specification or of the project, with its li
      - 0.581 (code 7)
      - 0.881 (code 9)
      - 0.585 (code 7)
-     - 0.601 (code 7)
+     - 0.517 (code 7)
      - extracted, staircase
    * - wake
 
@@ -371,10 +371,10 @@ Each row below is one figure of the specification or of the project, with its li
 
        SNDR near fs/10 at -1 dBFS, 1024-point coherent FFT, trimmed
      - at least 46 dB
-     - 48.29
-     - 47.79
-     - 46.85
-     - 48.41
+     - 48.28
+     - 47.72
+     - 47.23
+     - 48.38
      - model, spectrum
    * - trim_model
 
@@ -382,26 +382,26 @@ Each row below is one figure of the specification or of the project, with its li
      - at most 5 %
      - 4.0
      - **5.5** (missed)
-     - **9.0** (missed)
+     - **6.0** (missed)
      - **7.0** (missed)
      - model, spectrum
    * - sndr_untrimmed
 
        SNDR before trim (stretch)
      - at least 43 dB
-     - 46.68
-     - 45.29
-     - 45.53
-     - 47.01
+     - 46.50
+     - 45.12
+     - 45.78
+     - 46.92
      - model, spectrum
    * - sfdr
 
        SFDR after trim (stretch)
      - at least 58 dB
-     - 66.11
-     - 60.21
-     - **52.32** (missed)
-     - 66.66
+     - 65.60
+     - 58.84
+     - **53.93** (missed)
+     - 66.39
      - model, spectrum
    * - backend_a0
 
@@ -413,7 +413,7 @@ Each row below is one figure of the specification or of the project, with its li
      - **52.2**
      - schematic, ota_gain_curve
 
-The figures come from the clean-clone CI run of d52f35e on 2026-12-22 (``.ci/run``), in which ``signoff run`` judged every row of signoff/birsta.toml at every corner, except threshold. In that run 2 of the 80 comparator runs stopped with a time step too small, so threshold comes from a ``signoff sim`` run of the comparator bench at the four corners with its 20 samples after its Newton tolerances were loosened, which left the thresholds of the runs that had finished unchanged.
+The figures come from the clean-clone CI run of b672589 on 2026-12-22 (``.ci/run``), in which ``signoff run`` judged every row of signoff/birsta.toml at every corner.
 
 Logic
 -----
@@ -515,19 +515,19 @@ Plots
 
 .. figure:: img/datasheet_staircase.png
 
-   The 32-level staircase at ss with its best-fit line, and the error of each level in LSB, for the transistors (extracted) and for the model at the same trim code (staircase bench, the CI run of d52f35e).
+   The 32-level staircase at ss with its best-fit line, and the error of each level in LSB, for the transistors (extracted) and for the model at the same trim code (staircase bench, the CI run of b672589).
 
 .. figure:: img/datasheet_dnl.png
 
-   DOUT against input and the DNL of each whole code at both stage-1 transitions at ss, from the 1/8-LSB DC sweep (dnl bench, extracted, the CI run of d52f35e). The dotted line marks the D1 change, and the codes next to it, which the dnl row judges, are drawn in orange.
+   DOUT against input and the DNL of each whole code at both stage-1 transitions at ss, from the 1/8-LSB DC sweep (dnl bench, extracted, the CI run of b672589). The dotted line marks the D1 change, and the codes next to it, which the dnl row judges, are drawn in orange.
 
 .. figure:: img/datasheet_spectrum.png
 
-   Spectrum of the model at its worst corner, the one with the lowest SNDR, for a -1 dBFS sine of 103 cycles in 1024 samples at 20 MS/s, after trim (spectrum bench, model, the CI run of d52f35e).
+   Spectrum of the model at its worst corner, the one with the lowest SNDR, for a -1 dBFS sine of 103 cycles in 1024 samples at 20 MS/s, after trim (spectrum bench, model, the CI run of b672589).
 
 .. figure:: img/backend_ota_gain.png
 
-   Open-loop gain of the back-end OTA against output level per side, one curve a corner (ota_gain_curve bench, schematic, the CI run of d52f35e). The dotted lines mark +/-0.175 V and the dashed line the 55 dB of the backend_a0 stretch row.
+   Open-loop gain of the back-end OTA against output level per side, one curve a corner (ota_gain_curve bench, schematic, the CI run of b672589). The dotted lines mark +/-0.175 V and the dashed line the 55 dB of the backend_a0 stretch row.
 
 .. figure:: img/stage1_ota_layout.png
 
@@ -539,7 +539,7 @@ Plots
 
 .. figure:: img/stage1_mdac_layout.png
 
-   Layout of the stage-1 MDAC, 7,029 um2, with Cs and Cf of both sides in one common-centroid array in a ring of dummies.
+   Layout of the stage-1 MDAC, 7,786 um2, with Cs and Cf of both sides in one common-centroid array in a ring of dummies.
 
 .. figure:: img/stage1_trim_layout.png
 

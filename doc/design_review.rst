@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - At 3 kohm of input-gate resistance at ss_cold, tracking distortion costs the real converter 2.6 dB, while the model has no input for it and still reads 47.7 dB.
      - misses a row unseen
      - The stage-1 input gates are sized for 0.85 kohm at mid-rail at ss_cold. The model must take a measured tracking error from a stage1_mdac bench that samples a 2 MHz sine through 100 ohm at every corner.
-     - tracking bench and its project row at every corner, whose time constant and third-order term the model takes through the characterisation; the row misses at ss_cold (0.233 LSB against 0.14) and is listed in signoff/pending
+     - tracking bench and its project row at every corner, whose time constant and third-order term the model takes through the characterisation; with the input gates made twice as wide it reads 0.128 LSB at ss_cold against 0.14
    * - S2
      - Normal residues reach +/-0.5 V differential, while gain was required only to +/-0.35 V, so an amplifier that falls to 40 dB at 0.22 V per side passes the planned gain bench with 2.2 % of real error.
      - misses a row unseen
@@ -153,4 +153,4 @@ The first transistor landing and the plan change that followed it (equal stage-1
      - Every bench has a line in the budget, and the CPU seconds of each bench are recorded in the README from the CI run.
      - README, simulation time
 
-Each fix has run in the clean-clone CI run of this landing. threshold (L3), cmfb_startup (L4) and wake are met there since the comparator's source degeneration, the half-size dummies on the back-end CMFB node and the restart of the bias lines. gain (L5, 1.58 % at ss) is still missed and stands in signoff/pending with four recorded attempts. The CPU budget of P3 and P4 reads about 12,250 CPU-seconds with the model, the spectrum, the logic bench, the flow and all four faults, inside the 12,600 of the whole specification and above the 11,000 that was asked before those parts, and the whole-converter transient costs 8 to 9 s a period on a loaded machine against the 6 s planned on an idle core.
+Each fix has run in the clean-clone CI run of this landing (b672589). threshold (L3), cmfb_startup (L4) and wake are met there since the comparator's source degeneration, the half-size dummies on the back-end CMFB node and the restart of the bias lines. gain (L5, 1.58 % at ss) is still missed and stands in signoff/pending with four recorded attempts. The run took about 10,320 CPU-seconds and 1,580 s on eight cores with the model, the spectrum, the logic bench, the flow and all four faults, inside the budget of P3 and P4, although the same work read about 11,830 CPU-seconds on a busier host; the whole-converter transient costs 7.2 to 7.7 s a period on a loaded machine against the 6 s planned on an idle core.

@@ -14,33 +14,33 @@ Birsta is an 8-bit, 20 MS/s pipelined ADC for the I or Q baseband of a zero-IF r
 
 ## Results
 
-The figures below come from the clean-clone CI run of d52f35e (`.ci/run`, `signoff run` on every configuration in `signoff/`), except threshold: 2 of that run's 80 comparator runs stopped with a time step too small, and its figure comes from a `signoff sim` run of the comparator bench at the four corners with its 20 samples after the bench's Newton tolerances were loosened. stage1_ota, stage1_mdac, stage1_trim and comparator are drawn, and every bench that holds them simulates their extracted layouts (Magic's capacitance extraction with the parallel fingers merged, see Layout). Every other cell is schematic with estimated wire loads. "Extracted" below marks figures that rest on the drawn cells, and "model" those of the real-number model, whose parameters the same bench simulates at its corner. `doc/datasheet.rst` gives every figure at every corner.
+The figures below come from the clean-clone CI run of b672589 (`.ci/run`, `signoff run` on every configuration in `signoff/`). stage1_ota, stage1_mdac, stage1_trim and comparator are drawn, and every bench that holds them simulates their extracted layouts (Magic's capacitance extraction with the parallel fingers merged, see Layout). Every other cell is schematic with estimated wire loads. "Extracted" below marks figures that rest on the drawn cells, and "model" those of the real-number model, whose parameters the same bench simulates at its corner. `doc/datasheet.rst` gives every figure at every corner.
 
 | Row | Limit | Worst figure | Where | Netlist | Bench |
 |---|---|---|---|---|---|
-| settling | 2 mV | 0.259 mV | ss | extracted | settling |
-| stage1_residue (project row) | -0.5 to 3.25 % | 0.91 to 1.88 % | every corner | extracted | settling |
+| settling | 2 mV | 0.409 mV | ss | extracted | settling |
+| stage1_residue (project row) | -0.5 to 3.25 % | 0.90 to 1.86 % | every corner | extracted | settling |
 | ota1_pm_dm, ota1_pm_cm | 55 deg | no figure on the extraction (signoff/pending, tool); 74.3 and 106.8 deg on the schematic at the crossings | every corner | schematic | loop1 |
-| trim_step | 0.125 % | 0.103 % | ss, 10 samples | extracted | trim |
+| trim_step | 0.125 % | 0.101 % | ss, 10 samples | extracted | trim |
 | ota2_pm_dm, ota2_pm_cm | 55 deg | 68.1, 89.8 deg, worse of the heavy and light load | ff, ss_cold | schematic | loop2 |
 | gain | 1 % | 1.58 % at ss, missed; 0.97 % elsewhere | every corner, 10 samples | schematic | gain |
 | threshold | 70 mV | 43 mV at ss_cold (flash); stage 1 33 mV, back end 37 mV | every corner, 20 samples | extracted comparator | comparator |
-| tracking (project row) | 0.14 LSB | 0.233 LSB at ss_cold, missed; 0.087 at ss | every corner | extracted | tracking |
-| function | 1.5 LSB | 0.594 LSB, trim code 7, SNDR of the 64 samples 49.1 dB | tt | extracted | function |
-| power | 6.2 mW | 1.87 mW | tt | extracted | function |
+| tracking (project row) | 0.14 LSB | 0.128 LSB at ss_cold; 0.050 at ss | every corner | extracted | tracking |
+| function | 1.5 LSB | 0.540 LSB, trim code 7, SNDR of the 64 samples 49.5 dB | tt | extracted | function |
+| power | 6.2 mW | 1.88 mW | tt | extracted | function |
 | staircase | 1.5 LSB | 0.881 LSB at ss (trim codes 7 to 9) | every corner | extracted | staircase |
 | model_agreement | 1 LSB | 1 LSB | every corner | model against extracted | staircase |
 | wake | 1000 ns | 660 ns | tt, ss | extracted | staircase |
 | dnl | 0.6 LSB | 0.125 LSB at both transitions (1/8 LSB resolution) | ss | extracted | dnl |
-| sndr | 46 dB | 46.85 dB | ss_cold | model | spectrum |
-| sndr_untrimmed, sfdr (stretch) | 43 dB, 58 dB | 45.29 dB at ss; 52.32 dB at ss_cold, missed (third harmonic) | every corner | model | spectrum |
-| trim_model | 5 % | 9 % at ss_cold, missed; 7 % at ff, 5.5 % at ss, 4 % at tt | every corner | model | spectrum |
-| clock rows (project) | gap 0.7 to 1.5 ns, lead 0.3 to 0.6 ns | gap 0.746 to 1.464 ns, lead 0.330 to 0.585 ns | every corner | schematic | clockgen |
+| sndr | 46 dB | 47.23 dB | ss_cold | model | spectrum |
+| sndr_untrimmed, sfdr (stretch) | 43 dB, 58 dB | 45.12 dB at ss; 53.93 dB at ss_cold, missed (third harmonic) | every corner | model | spectrum |
+| trim_model | 5 % | 7 % at ff, 6 % at ss_cold, 5.5 % at ss, missed; 4 % at tt | every corner | model | spectrum |
+| clock rows (project) | gap 0.7 to 1.5 ns, lead 0.3 to 0.6 ns | gap 0.733 to 1.463 ns, lead 0.330 to 0.584 ns | every corner | schematic | clockgen |
 | cmfb_startup (project) | 15 periods | 14 at ff from 0 V; 7 to 12 otherwise | ss_cold, ff | schematic | startup |
 | logic_reset, logic_bench | 0 | 0 unknown outputs, 0 failed checks | | RTL, and RTL around the model | logic |
 | flow_setup, flow_hold, flow_route | 0 | 13.47 ns, 0.121 ns, 0 violations | slow, fast | routed logic | flow |
 
-Every planted fault was caught in the CI run: ota1_tail_ratio by stage1_residue (4.2 to 12.2 %), backend_cs_unit by sndr (33.3 to 33.4 dB), logic_overlap_carry by logic_bench (3,547 failed checks), and layout_tail_via by the LVS of `signoff/stage1_ota.toml`. The back-end OTA's open-loop gain against output level is plotted in `doc/img/backend_ota_gain.png`, and its stretch row (55 dB at +/-0.175 V per side) reads 46.4 dB at ss. The function bench gave the same figures (0.544 LSB, SNDR 49.69 dB, trim code 6) with a maximum time step of 1 ns and of 0.5 ns (`BIRSTA_TMAX=0.5e-9`), and the settling bench moved by less than 1 uV (`signoff sim` runs at tt before an earlier CI run, on the design before the bias-line restart).
+Every planted fault was caught in the CI run: ota1_tail_ratio by stage1_residue (4.2 to 12.3 %), backend_cs_unit by sndr (33.3 to 33.7 dB), logic_overlap_carry by logic_bench (3,547 failed checks), and layout_tail_via by the LVS of `signoff/stage1_ota.toml`. The back-end OTA's open-loop gain against output level is plotted in `doc/img/backend_ota_gain.png`, and its stretch row (55 dB at +/-0.175 V per side) reads 46.4 dB at ss. The function bench gave the same figures (0.544 LSB, SNDR 49.69 dB, trim code 6) with a maximum time step of 1 ns and of 0.5 ns (`BIRSTA_TMAX=0.5e-9`), and the settling bench moved by less than 1 uV (`signoff sim` runs at tt before an earlier CI run, on the design before the bias-line restart).
 
 ## Getting started
 
@@ -109,7 +109,7 @@ Each drawn cell has a configuration of kind analog (`signoff/CELL.toml`, with th
 |---|---|---|
 | stage1_ota | 121.4 x 245.5 um | open-loop gain 43.6 dB at ss (at least 40 dB) |
 | comparator | 28.0 x 62.6 um | decision time 0.93 ns at ss_cold (at most 1.5 ns) |
-| stage1_mdac | 7,029 um2 | Cs/Cf ratio error 0.006 % (at most 0.25 %) |
+| stage1_mdac | 7,786 um2 | Cs/Cf ratio error 0.005 % (at most 0.25 %) |
 | stage1_trim | 9,206 um2 | trim unit error 2.3 % (at most 3 %) |
 
 The planted fault layout_tail_via leaves out one via of the OTA's tail and is caught by LVS of `signoff/stage1_ota.toml`. ota1_tail_ratio changes the OTA's SPICE file, so its build step remakes the layout and the extraction, and it is still caught by stage1_residue on the extraction.
@@ -126,19 +126,19 @@ The whole-converter benches take the bias levels from a first operating point wi
 
 Run lengths: the staircase and function benches pick the trim code as a tester does and leave its confirmation to the dnl bench (87 and 96 periods in place of 103 and 112); the dnl bench runs its coarse search while the trim words come out of the pipeline and its confirmation while the coarse words do (107 periods in place of 117); the trim bench warms up for six periods in place of eight (26 periods, step_error_pct within 0.003 % of eight at tt and ss_cold). The trim bench loads stage 1 with the sampling side of stage 2 (its MDAC and its comparators' gates), which leaves out the stage-2 OTA, decision cell and latches that act only after the residue is read: 38 % less CPU time at tt, residues within 0.05 mV. It runs gear, after two void runs on trap at a crossing. The comparator bench integrates with gear, which runs the comparator decisions that stopped trap with a time step too small, starts the back-end and flash operating points with source stepping at once, and finds each threshold in seven bisection steps to 1 mV. signoff starts the benches in the order of the rows of the limits file, so the whole-converter runs start after the comparator bench, about 11 minutes into the run on eight cores. Tried and dropped, with their records in doc/failures.rst: reltol 2e-3 (14 % fewer iterations, equal codes, residues within 0.06 mV), trtol 14 (12 % fewer) and chgtol 1e-13, which each stopped a converter bench with a time step too small in the clock generator, itl4 20, abstol 1e-10 and vntol 1e-5 (within 1.3 % of the iterations of the default), and one trim zero for all sixteen codes.
 
-A clean-clone CI run of d52f35e took 1,878 s of wall time on eight cores and about 12,250 CPU-seconds: 11,603 in the run folders of `signoff/birsta.toml` (`scripts/cpu_table.py`, a run is one ngspice thread and the cores were not oversubscribed), 484 in the fault runs and about 160 for the tests, the layouts and the four analog configurations. Its only failure was the threshold row, where 2 of the 80 comparator runs stopped with a time step too small; the comparator bench has since run with looser Newton tolerances (doc/failures.rst). The plan's budget for the whole specification is 12,600 CPU-seconds, and 11,000 was asked before the model, the spectrum, the logic bench, the flow and two faults were added, which took about 1,200 of the total. A machine of two cores would need about 105 minutes, inside CI's 120. The whole-converter runs printed 8.1 to 9.0 s of CPU per 50 ns period with eight simulations on eight cores, and the staircase at tt 7.5 s with two others (before trtol 10), against the plan's 6 s on an idle core, which is not met (cpu-budget in `signoff/pending`).
+The clean-clone CI run of b672589 took 1,580 s of wall time on eight cores and about 10,320 CPU-seconds: 9,738 in the run folders of `signoff/birsta.toml` (`scripts/cpu_table.py`, a run is one ngspice thread and the cores were not oversubscribed), 420 in the fault runs and about 160 for the tests, the layouts and the four analog configurations. That is inside the 11,000 asked for the corners and the 12,600 of the plan for the whole specification, and a machine of two cores would need about 90 minutes. CPU seconds move with the load on the host, while ngspice's counters don't: the clean-clone run of df7f633 took 11,173 CPU-seconds in the same run folders and 1,792 s of wall time, and its tt staircase 8.06 s a period at 896 Newton iterations, against 7.26 s at 884 in the run of b672589 and 6.55 s in a run between them. The whole-converter runs of b672589 printed 7.2 to 7.7 s of CPU per 50 ns period with eight simulations on eight cores, against the plan's 6 s on an idle core (cpu-budget in `signoff/pending`).
 
 | Bench | Runs | CPU-seconds | Plan |
 |---|---|---|---|
-| staircase, with the model's characterisation at its corner | 4 | 3,271 | 2,700 |
-| comparator (stage 1, back end and flash in turn) | 80 | 2,718 | 2,400 |
-| dnl | 2 | 1,887 | 1,450 |
-| trim (26 periods, stage 1 and the sampling side of stage 2) | 40 | 1,540 | 2,000 |
-| function | 1 | 840 | 650 |
-| gain, settling, loop2, clockgen, loop1, startup, ota_gain_curve, tracking | 72 | 955 | 1,300 |
-| spectrum on the model, with its characterisation | 4 | 318 | 400 |
-| faults ota1_tail_ratio, backend_cs_unit, logic_overlap_carry | 9 | 484 | 800 |
-| flow and logic | 2 | 75 | 500 |
+| staircase, with the model's characterisation at its corner | 4 | 2,883 | 2,700 |
+| comparator (stage 1, back end and flash in turn) | 80 | 2,206 | 2,400 |
+| dnl | 2 | 1,643 | 1,450 |
+| trim (26 periods, stage 1 and the sampling side of stage 2) | 40 | 1,263 | 2,000 |
+| function | 1 | 700 | 650 |
+| gain, settling, loop2, clockgen, startup, loop1, ota_gain_curve, tracking | 72 | 694 | 1,300 |
+| spectrum on the model, with its characterisation | 4 | 283 | 400 |
+| faults ota1_tail_ratio, backend_cs_unit, logic_overlap_carry | 9 | 420 | 800 |
+| flow and logic | 2 | 65 | 500 |
 | analog configurations, tests and layouts | | about 160 | 400 |
 
 ## Open items
