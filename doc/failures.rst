@@ -195,7 +195,7 @@ Trim bench stopped at a crossing on trap
 
 
 Tracking of the stage-1 input at ss_cold
-   The tracking bench (2 MHz full-scale sine through 100 ohm into the extracted stage-1 MDAC) reads 0.233 LSB peak at ss_cold against the 0.14 LSB of the error budget, almost all third harmonic, with a time constant of 0.83 ns against 0.48 ns at tt. The resistance of the stage-1 input transmission gates varies with the signal at 1.14 V and -20 C. No fix has been tried; the row is listed.
+   The tracking bench (2 MHz full-scale sine through 100 ohm into the extracted stage-1 MDAC) reads 0.233 LSB peak at ss_cold against the 0.14 LSB of the error budget, almost all third harmonic, with a time constant of 0.83 ns against 0.48 ns at tt. The resistance of the stage-1 input transmission gates varies with the signal at 1.14 V and -20 C. The input gates were then made twice as wide (see below).
 
 Slow operating points in the characterisation at ss_cold
    Newton failed on the bias cell from a cold start, so every operating point after an alter ended in gmin and then source stepping, and the stage-1 AC deck took 68 s. The characterisation now solves a bias-only operating point first and gives its node voltages to every later one as .nodeset, and that deck takes 6 to 13 s.
