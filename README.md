@@ -126,7 +126,7 @@ The whole-converter benches take the bias levels from a first operating point wi
 
 Run lengths: the staircase and function benches pick the trim code as a tester does and leave its confirmation to the dnl bench (87 and 96 periods in place of 103 and 112); the dnl bench runs its coarse search while the trim words come out of the pipeline and its confirmation while the coarse words do (107 periods in place of 117); the trim bench warms up for six periods in place of eight (26 periods, step_error_pct within 0.003 % of eight at tt and ss_cold). The trim bench loads stage 1 with the sampling side of stage 2 (its MDAC and its comparators' gates), which leaves out the stage-2 OTA, decision cell and latches that act only after the residue is read: 38 % less CPU time at tt, residues within 0.05 mV. It runs gear, after two void runs on trap at a crossing. The comparator bench integrates with gear, which runs the comparator decisions that stopped trap with a time step too small, starts the back-end and flash operating points with source stepping at once, and finds each threshold in seven bisection steps to 1 mV. signoff starts the benches in the order of the rows of the limits file, so the whole-converter runs start after the comparator bench, about 11 minutes into the run on eight cores. Tried and dropped, with their records in doc/failures.rst: reltol 2e-3 (14 % fewer iterations, equal codes, residues within 0.06 mV), trtol 14 (12 % fewer) and chgtol 1e-13, which each stopped a converter bench with a time step too small in the clock generator, itl4 20, abstol 1e-10 and vntol 1e-5 (within 1.3 % of the iterations of the default), and one trim zero for all sixteen codes.
 
-The clean-clone CI run of b672589 took 1,580 s of wall time on eight cores and about 10,320 CPU-seconds: 9,738 in the run folders of `signoff/birsta.toml` (`scripts/cpu_table.py`, a run is one ngspice thread and the cores were not oversubscribed), 420 in the fault runs and about 160 for the tests, the layouts and the four analog configurations. That is inside the 11,000 asked for the corners and the 12,600 of the plan for the whole specification, and a machine of two cores would need about 90 minutes. CPU seconds move with the load on the host, while ngspice's counters don't: the clean-clone run of df7f633 took 11,173 CPU-seconds in the same run folders and 1,792 s of wall time, and its tt staircase 8.06 s a period at 896 Newton iterations, against 7.26 s at 884 in the run of b672589 and 6.55 s in a run between them. The whole-converter runs of b672589 printed 7.2 to 7.7 s of CPU per 50 ns period with eight simulations on eight cores, against the plan's 6 s on an idle core (cpu-budget in `signoff/pending`).
+The clean-clone CI run of b672589 took 1,580 s of wall time on eight cores and about 10,320 CPU-seconds: 9,738 in the run folders of `signoff/birsta.toml` (`scripts/cpu_table.py`, a run is one ngspice thread and the cores were not oversubscribed), 420 in the fault runs and about 160 for the tests, the layouts and the four analog configurations. That is inside the 11,000 asked for the corners and the 12,600 of the plan for the whole specification, and a machine of two cores would need about 90 minutes. CPU seconds move with the load on the host, while ngspice's counters don't: the clean-clone run of df7f633 took 11,173 CPU-seconds in the same run folders and 1,792 s of wall time, and its tt staircase 8.06 s a period at 896 Newton iterations, against 7.26 s at 884 in the run of b672589 and 6.55 s in a run between them. The whole-converter runs of b672589 printed 7.2 to 7.7 s of CPU per 50 ns period with eight simulations on eight cores, against the plan's 6 s on an idle core. On the otherwise idle machine, after that run, the staircase at tt (`signoff sim`, b672589 plus documents) took 7.10 s a period at 884 Newton iterations, so the 6 s is not met (cpu-budget in `signoff/pending`).
 
 | Bench | Runs | CPU-seconds | Plan |
 |---|---|---|---|
