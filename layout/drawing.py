@@ -181,17 +181,20 @@ class Drawing:
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
         self.layout.write(path)
         if image:
-            import klayout.lay as lay
+            save_image(path, image, self.top.dbbox())
 
-            view = lay.LayoutView()
-            view.set_config("background-color", "#ffffff")
-            view.set_config("grid-visible", "false")
-            view.load_layout(path)
-            view.max_hier()
-            view.zoom_fit()
-            box = self.top.dbbox()
-            height = 900
-            view.save_image(image, max(200, int(height * box.width() / box.height())), height)
+
+def save_image(path, image, box, height=900):
+    """A PNG of the GDS at path, with white background and its proportions."""
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(path)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(image, max(200, int(height * box.width() / box.height())), height)
 
 
 class Mos:

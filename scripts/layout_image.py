@@ -1,9 +1,12 @@
 """A PNG of a GDS's top cell, as the OTA and comparator scripts draw their own."""
 
+import os
 import sys
 
 import klayout.db as db
-import klayout.lay as lay
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout"))
+from drawing import save_image  # noqa: E402
 
 
 def main():
@@ -12,15 +15,7 @@ def main():
     gds, image = sys.argv[1:3]
     layout = db.Layout()
     layout.read(gds)
-    box = layout.top_cell().dbbox()
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.load_layout(gds)
-    view.max_hier()
-    view.zoom_fit()
-    height = 600
-    view.save_image(image, max(200, int(height * box.width() / box.height())), height)
+    save_image(gds, image, layout.top_cell().dbbox(), height=600)
     print(f"wrote {image}")
 
 
