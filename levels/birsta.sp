@@ -5,7 +5,7 @@
 .subckt birsta VINP VINN VREFP VREFN VCM VCMI IBIAS CLK PD TEST F1 F0 TRIM0 TRIM1 TRIM2 TRIM3 D1H D1L D2H D2L D3H D3L D4H D4L D5H D5L D6H D6L FH FM FL VDD VSS
 
 * timing, bias and thresholds
-xclk CLK PD P1 P1B P1E P1EB P2 P2B P2E P2EB CK1 CK2 VDD VSS clockgen
+xclk CLK PD P1 P1B P1E P2 P2B P2E CK1 CK2 VDD VSS clockgen
 xbias IBIAS PD VBP VBPC VBNC VBN VDD VSS bias
 xlad VREFP VREFN PD T1 T2 T3 T4 T5 T6 T7 VDD VSS ladder
 
