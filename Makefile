@@ -38,24 +38,24 @@ flow:
 logic-image:
 	$(KLAYOUT_PYTHON) scripts/logic_layout_image.py build/flow/results/ihp-sg13g2/birsta_logic/base/6_final.gds doc/img/logic_layout.png
 
-function: deps
+function: deps extracted
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
-staircase: deps
+staircase: deps extracted
 	$(SIGNOFF) sim $(CONFIG) staircase --corner tt
 
-dnl: deps
+dnl: deps extracted
 	$(SIGNOFF) sim $(CONFIG) dnl --corner ss
 
-spectrum: deps
+spectrum: deps extracted
 	$(SIGNOFF) sim $(CONFIG) spectrum --corner tt
 
 # SNDR lost to each error source alone, on the model at one corner (the worst one of the last CI run)
 BUDGET_CORNER ?= ss
-model-budget: deps
+model-budget: deps extracted
 	BIRSTA_ERROR_BUDGET=1 $(SIGNOFF) sim $(CONFIG) spectrum --corner $(BUDGET_CORNER) --out build/model_budget
 
-blocks: deps
+blocks: deps extracted
 	$(SIGNOFF) sim $(CONFIG) settling loop1 trim loop2 gain comparator --corner tt
 
 # the block benches once at the crossings of the ranges, outside CI (doc/crossings.rst)
