@@ -41,6 +41,25 @@ def backend_part(rawout):
     return part + (rawout & 3)
 
 
+def _output_codes(codes, name):
+    codes = list(codes)
+    if not codes:
+        raise InputError(f"no {name} codes")
+    for code in codes:
+        if isinstance(code, (bool, np.bool_)) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 255:
+            raise InputError(f"{name} code {code!r} is not an output code 0..255")
+    return [int(code) for code in codes]
+
+
+def normal_mode_differences(unforced, forced):
+    """Codes taken with TEST low and a force code set that differ from the code of the same input unforced."""
+    unforced = _output_codes(unforced, "unforced")
+    forced = _output_codes(forced, "forced")
+    if len(set(unforced)) != 1:
+        raise InputError(f"the unforced codes differ among themselves ({sorted(set(unforced))}), so no code is the reference")
+    return sum(code != unforced[0] for code in forced)
+
+
 def step_error(code_changes):
     changes = np.asarray(code_changes, dtype=float)
     if changes.shape != (INPUTS,):

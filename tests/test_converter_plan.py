@@ -97,3 +97,15 @@ def test_dnl_confirmation_after_the_picked_code_and_sweep_after_the_coarse_words
 def test_dnl_plan_is_shorter_than_separate_flushes():
     plan, _, _ = converter.dnl_plan(-0.125)
     assert len(plan.samples) == converter.SETTLE + 16 + 16 + 16 + 48 + converter.FLUSH
+
+
+def test_function_plan_forces_with_test_low_where_d1_is_zero():
+    plan = converter.function_plan()
+    forced = [plan.samples[sample] for sample in plan.marks["forced"]]
+    unforced = [plan.samples[sample] for sample in plan.marks["unforced"]]
+    assert sorted(sample["force"] for sample in forced) == [converter.FORCE_MINUS, converter.FORCE_PLUS]
+    assert all(sample["test"] == 0 for sample in forced + unforced)
+    assert all(sample["force"] == converter.NO_FORCE for sample in unforced)
+    assert all(abs(sample["vin"]) < 0.125 / 2 for sample in forced + unforced)
+    # the codes come out before the trim is picked, so no flush of their own is needed
+    assert plan.marks["forced"][-1] + decode.LATENCY < plan.marks["trim"][-1]

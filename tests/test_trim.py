@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from birsta import InputError
-from birsta.trim import (LSB, backend_part, confirm, decision, pick, read_record, replay,
+from birsta.trim import (LSB, backend_part, confirm, decision, normal_mode_differences, pick, read_record, replay,
                          run_trim, step_error, trim_inputs)
 
 CASES = Path(__file__).parent / "cases"
@@ -126,3 +126,18 @@ def test_garbled_record(tmp_path):
     path.write_text("\n".join(lines))
     with pytest.raises(InputError, match="line 4: expected 4 columns"):
         read_record(path)
+
+
+def test_normal_mode_differences_counts_leaked_forces():
+    assert normal_mode_differences([128, 128], [128, 128]) == 0
+    assert normal_mode_differences([128, 128], [192, 128]) == 1
+    assert normal_mode_differences([128, 128], [128, 64]) == 1
+    assert normal_mode_differences([128], [192, 64]) == 2
+    assert normal_mode_differences([127, 127], [128, 126]) == 2
+
+
+@pytest.mark.parametrize("unforced, forced", [
+    ([], [128]), ([128], []), ([128, 129], [128]), ([128], [256]), ([128], [-1]), ([128.5], [128]), (["128"], [128])])
+def test_normal_mode_differences_refuses_bad_codes(unforced, forced):
+    with pytest.raises(InputError):
+        normal_mode_differences(unforced, forced)
