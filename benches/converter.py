@@ -347,17 +347,19 @@ def staircase_bench(environment, folder):
 
 SINE_CYCLES, SINE_POINTS = 7, 64
 
-# a code centre well inside D1 = 0, where a force that leaks into normal mode moves the code by about 64
-NORMAL_MODE_INPUT = 0.5 * LSB
+# Code centres inside D1 = 0, each forced the other way. A force that leaks into normal mode then takes
+# the residue 0.2 V past the back end's range, about 25 codes, while a force toward the nearer threshold
+# is mostly corrected by the overlap and moves the code by one at most.
+NORMAL_MODE_INPUTS = ((25.5 * LSB, FORCE_MINUS), (-25.5 * LSB, FORCE_PLUS))
 
 
 def function_plan():
     plan = Plan()
     power_up(plan)
     # TEST low with FORCE set; the trim section that follows pushes these codes out
-    plan.add("unforced", NORMAL_MODE_INPUT, count=2)
-    plan.add("forced", NORMAL_MODE_INPUT, force=FORCE_PLUS)
-    plan.add("forced", NORMAL_MODE_INPUT, force=FORCE_MINUS)
+    for index, (vin, force) in enumerate(NORMAL_MODE_INPUTS):
+        plan.add(f"unforced_{index}", vin)
+        plan.add(f"forced_{index}", vin, force=force)
     add_trim(plan, "trim", flush=True)
     plan.add_sine("sine", VREF * 10 ** (-1 / 20), SINE_CYCLES, SINE_POINTS)
     plan.flush("sine_flush")
@@ -377,10 +379,13 @@ def function_bench(environment, folder):
     print(f"trim_measured_pct = {100 * (np.mean(measured) / 64 - 1):.4f}")
     print(f"error_lsb = {spectrum.fit_error(outputs, fit):.4f}")
     print(f"sndr_db = {spectrum.spectrum(outputs, cycles).sndr_db:.2f}")
-    unforced = [codes[sample][0] for sample in plan.marks["unforced"]]
-    forced = [codes[sample][0] for sample in plan.marks["forced"]]
-    print("normal-mode codes, unforced then forced to +1 and -1: " + " ".join(map(str, unforced + forced)))
-    print(f"force_leak_codes = {trim.normal_mode_differences(unforced, forced)}")
+    leaks = 0
+    for index, (vin, force) in enumerate(NORMAL_MODE_INPUTS):
+        unforced = [codes[sample][0] for sample in plan.marks[f"unforced_{index}"]]
+        forced = [codes[sample][0] for sample in plan.marks[f"forced_{index}"]]
+        print(f"normal mode at {1e3 * vin:.2f} mV: unforced {unforced}, force code {force} {forced}")
+        leaks += trim.normal_mode_differences(unforced, forced)
+    print(f"force_leak_codes = {leaks}")
     sine = plan.marks["sine"]
     print(f"power_mw = {1e3 * run.energy(sine[0], sine[-1]):.4f}")
     run.report_cost()

@@ -101,11 +101,19 @@ def test_dnl_plan_is_shorter_than_separate_flushes():
 
 def test_function_plan_forces_with_test_low_where_d1_is_zero():
     plan = converter.function_plan()
-    forced = [plan.samples[sample] for sample in plan.marks["forced"]]
-    unforced = [plan.samples[sample] for sample in plan.marks["unforced"]]
-    assert sorted(sample["force"] for sample in forced) == [converter.FORCE_MINUS, converter.FORCE_PLUS]
-    assert all(sample["test"] == 0 for sample in forced + unforced)
-    assert all(sample["force"] == converter.NO_FORCE for sample in unforced)
-    assert all(abs(sample["vin"]) < 0.125 / 2 for sample in forced + unforced)
-    # the codes come out before the trim is picked, so no flush of their own is needed
-    assert plan.marks["forced"][-1] + decode.LATENCY < plan.marks["trim"][-1]
+    forces = []
+    for index in range(2):
+        unforced = [plan.samples[sample] for sample in plan.marks[f"unforced_{index}"]]
+        forced = [plan.samples[sample] for sample in plan.marks[f"forced_{index}"]]
+        assert all(sample["test"] == 0 for sample in forced + unforced)
+        assert all(sample["force"] == converter.NO_FORCE for sample in unforced)
+        assert len({sample["vin"] for sample in forced + unforced}) == 1
+        vin = unforced[0]["vin"]
+        assert 0.05 < abs(vin) < 0.125
+        # forced away from the input's sign, so that a leak overranges the back end
+        force = forced[0]["force"]
+        assert force == (converter.FORCE_MINUS if vin > 0 else converter.FORCE_PLUS)
+        forces.append(force)
+        # the codes come out before the trim is picked, so no flush of their own is needed
+        assert plan.marks[f"forced_{index}"][-1] + decode.LATENCY < plan.marks["trim"][-1]
+    assert sorted(forces) == [converter.FORCE_MINUS, converter.FORCE_PLUS]
