@@ -151,7 +151,9 @@ def steady_start(bias):
     """
     start = dict(bias)
     for stage in STAGES:
-        start[f"xdut.xs{stage}.xota.cmc"] = bias["xdut.vbp"]
+        # the stage-1 control node is the net that joins its OTA's CMS and CMC ports
+        control = "xdut.xs1.cmc" if stage == 1 else f"xdut.xs{stage}.xota.cmc"
+        start[control] = bias["xdut.vbp"]
         start[f"xdut.r{stage}p"] = start[f"xdut.r{stage}n"] = 0.6
     return start
 

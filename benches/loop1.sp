@@ -44,7 +44,7 @@ rinn sinn vinn 100
 * stage 1 at trim code 2, samples on p1 and amplifies on p2 with the middle reference
 xmdac vinp vinn xp xn outp outn vrefp vrefn vcm vcmi p1 p1b p1e p2 p2b 0 vdd p2 p2b 0 vdd vdd 0 stage1_mdac
 xtrim xp xn vrefp vrefn vcm vcmi 0 vdd p2 p2b 0 vdd p1 p1b p1e 0 vdd 0 0 vdd 0 stage1_trim
-xota xn xp op on vcm p1 p1b p2 p2b vbp vbpc vbnc vbn pd vdd 0 stage1_ota
+xota xn xp op on vcm cms cmc p1 p1b p2 p2b vbp vbpc vbnc vbn pd vdd 0 stage1_ota
 xwxp xp 0 cparasitic c=5f
 xwxn xn 0 cparasitic c=5f
 xwop outp 0 cparasitic c=10f
@@ -61,11 +61,8 @@ itp 0 op dc 0 ac 0
 vtn on outn dc 0 ac 0
 itn 0 on dc 0 ac 0
 
-* common-mode-loop probe between the sense capacitors and the cmfb node
-* each sense capacitor's series resistor is opened after the transient, which leaves this path alone
-rcs1 xota.xccp.1 cms 1m
-rcs2 xota.xccn.1 cms 1m
-vtc cms xota.cmc dc 0 ac 0
+* common-mode-loop probe between the sense-capacitor plates (CMS) and the source gates (CMC)
+vtc cms cmc dc 0 ac 0
 itc 0 cms dc 0 ac 0
 
 * dc-only holds of the capacitor charges, opened during the transient
@@ -75,7 +72,7 @@ itc 0 cms dc 0 ac 0
 bav ocm 0 v = (v(op) + v(on))/2
 rhcm ocm hcm1 1g
 lhcm hcm1 hcm2 1e6
-vhcm hcm2 xota.cmc dc 0
+vhcm hcm2 cmc dc 0
 rhp outp hp1 1g
 lhp hp1 hp2 1e6
 vhp hp2 xp dc 0
@@ -89,10 +86,10 @@ rhbn xtrim.bxn hbn1 1g
 lhbn hbn1 hbn2 1e6
 vhbn hbn2 0 dc 0
 
-.nodeset v(vbn)=0.33 v(vbnc)=0.59 v(vbp)=0.74 v(vbpc)=0.49 v(xota.cmc)=0.74 v(op)=0.6 v(on)=0.6 v(xp)=0.35 v(xn)=0.35
+.nodeset v(vbn)=0.33 v(vbnc)=0.59 v(vbp)=0.74 v(vbpc)=0.49 v(cmc)=0.74 v(op)=0.6 v(on)=0.6 v(xp)=0.35 v(xn)=0.35
 
 .control
-save v(outp) v(outn) v(op) v(on) v(xp) v(xn) v(xota.cmc) v(xtrim.bxp) v(xtrim.bxn) v(cms) v(vdd) v(xota.tail) i(vtp) i(vtc)
+save v(outp) v(outn) v(op) v(on) v(xp) v(xn) v(cmc) v(xtrim.bxp) v(xtrim.bxn) v(cms) v(vdd) v(xota.tail) i(vtp) i(vtc)
 tran 0.5n 1.5u
 
 * charges at the end of the last amplify phase
@@ -100,7 +97,7 @@ meas tran vop find v(op) at=1.4992u
 meas tran von find v(on) at=1.4992u
 meas tran vxp find v(xp) at=1.4992u
 meas tran vxn find v(xn) at=1.4992u
-meas tran vcmc find v(xota.cmc) at=1.4992u
+meas tran vcmc find v(cmc) at=1.4992u
 meas tran vbxp find v(xtrim.bxp) at=1.4992u
 meas tran vbxn find v(xtrim.bxn) at=1.4992u
 let vod = v(outp) - v(outn)
@@ -111,7 +108,7 @@ let outcm_tran = (vop + von)/2
 set overshoot = "$&overshoot"
 set outcm_tran = "$&outcm_tran"
 
-* hold the charges and open the sense capacitors' series resistors
+* hold the charges
 let hcm = (vop + von)/2 - vcmc
 let hp = vop - vxp
 let hn = von - vxn
@@ -125,8 +122,6 @@ alter vhp dc = hp
 alter vhn dc = hn
 alter vhbp dc = vbxp
 alter vhbn dc = vbxn
-alter r.xota.xccp.r1 = 1e12
-alter r.xota.xccn.r1 = 1e12
 
 op
 let outcm = (v(op) + v(on))/2

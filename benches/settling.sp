@@ -5,7 +5,7 @@ stage-1 settling, full-scale residue step into stage 2
 
 * cmfb control nodes start at vdd - 0.47 V, within 55 mV of their steady state at every corner, because the op
 * has no dc path there. The outputs still need several periods of refresh, so nothing is measured before period 10.
-.ic v(xs1.xota.cmc)={vdd - 0.47} v(xs2.xota.cmc)={vdd - 0.47}
+.ic v(xs1.cmc)={vdd - 0.47} v(xs2.xota.cmc)={vdd - 0.47}
 
 * power-down low, force and trim pins low, trim at code 2
 vpd spd 0 0
@@ -46,9 +46,10 @@ rinp sinp vinp 100
 rinn sinn vinn 100
 
 .save v(r1p) v(r1n) v(p2)
-* trtol 7, the default, because with the config's trtol 10 the run at ff stopped with a time step too small in the
-* clock generator once its p1 drivers grew; at tt the figure moved from 0.183 to 0.194 mV
-.option trtol=7
+* trtol 5, below the default of 7, because runs stopped with a time step too small in the clock generator: with the
+* config's trtol 10 at ff once its p1 drivers grew, and with 7 at sf_cold_hv once the stage-1 cascodes were widened
+* (at tt 9 % more CPU time than 7, and the figures within 1 uV and 0.002 %)
+.option trtol=5
 .tran 1n 1050n 0 1n
 .control
 run

@@ -45,7 +45,7 @@ rinn sinn vinn 100
 * stage 1 at trim code 2, samples on p1 and amplifies on p2 with the middle reference
 xmdac1 vinp vinn x1p x1n o1p o1n vrefp vrefn vcm vcmi p1 p1b p1e p2 p2b 0 vdd p2 p2b 0 vdd vdd 0 stage1_mdac
 xtrim1 x1p x1n vrefp vrefn vcm vcmi 0 vdd p2 p2b 0 vdd p1 p1b p1e 0 vdd 0 0 vdd 0 stage1_trim
-xota1 x1n x1p o1p o1n vcm p1 p1b p2 p2b vbp vbpc vbnc vbn pd vdd 0 stage1_ota
+xota1 x1n x1p o1p o1n vcm cmc1 cmc1 p1 p1b p2 p2b vbp vbpc vbnc vbn pd vdd 0 stage1_ota
 xwx1p x1p 0 cparasitic c=5f
 xwx1n x1n 0 cparasitic c=5f
 xwo1p o1p 0 cparasitic c=10f
@@ -65,7 +65,7 @@ rlop lop vcm 10k
 rlon lon vcm 10k
 
 * both cmfb control nodes start at a rail
-.ic v(xota1.cmc)={start * vdd} v(xota2.cmc)={start * vdd}
+.ic v(cmc1)={start * vdd} v(xota2.cmc)={start * vdd}
 
 .save v(o1p) v(o1n) v(o2p) v(o2n)
 .tran 1n 1500n 0 1n

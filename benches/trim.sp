@@ -64,7 +64,7 @@ xwp2b p2b 0 cparasitic c=30f
 
 * the operating point runs with every OTA on and the CMFB sense capacitors charged as in steady state
 * the control nodes have no DC path, so their start is vdd - 0.47 V, within 55 mV of VBP at every corner
-.ic v(xs1.xota.cmc)={vdd - 0.47} v(r1p)=0.6 v(r1n)=0.6
+.ic v(xs1.cmc)={vdd - 0.47} v(r1p)=0.6 v(r1n)=0.6
 
 * six warm-up samples, then four groups of five: D1 forced to 0, then to +1 at four codes
 * six warm-up samples in place of eight moved step_error_pct by under 0.003 % at tt and ss_cold (nominal runs)

@@ -240,6 +240,9 @@ def amplify_deck(simulator, stage, bias):
     vdd = simulator.vdd
     first = stage == "stage1"
     ota = "stage1_ota" if first else "backend_ota"
+    # stage1_ota brings its sense-capacitor plates out on CMS, joined here to the control node CMC
+    control = "cmc" if first else "xota.cmc"
+    joined = "cmc cmc " if first else ""
     mdac = "stage1_mdac" if first else "backend_mdac"
     lines = simulator.preamble(f"{stage} in its amplify phase, gains and noise from DC and AC analyses")
     lines += bench_supplies(vdd, decoupled=False)
@@ -250,7 +253,7 @@ def amplify_deck(simulator, stage, bias):
         f"vup up 0 {vdd}", "vupb upb 0 0", "vmid mid 0 0", f"vmidb midb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
         "vin sin 0 0.6", "rinp sin vinp 100", "rinn sin vinn 100",
         f"xmdac vinp vinn xp xn outp outn vrefp vrefn vcm vcmi ps psb pse pa pab up upb mid midb dn dnb vdd 0 {mdac}",
-        f"xota xn xp outp outn vcm ps psb pa pab vbp vbpc vbnc vbn pd vdd 0 {ota}",
+        f"xota xn xp outp outn vcm {joined}ps psb pa pab vbp vbpc vbnc vbn pd vdd 0 {ota}",
     ]
     if first:
         # the trim array's own selection and code, so that the MDAC's reference gain can be read alone
@@ -278,9 +281,9 @@ def amplify_deck(simulator, stage, bias):
         "vhp outp hp dc 0.25", "lhp hp xp 1e6",
         "vhn outn hn dc 0.25", "lhn hn xn 1e6",
         "bav ocm 0 v = (v(outp) + v(outn))/2",
-        "lcm ocm hcm 1e6", "vhcm hcm xota.cmc dc -0.14",
+        "lcm ocm hcm 1e6", f"vhcm hcm {control} dc -0.14",
         nodeset(bias),
-        f".nodeset v(xota.cmc)={bias['vbp']:.5f} v(outp)=0.6 v(outn)=0.6 v(xp)=0.35 v(xn)=0.35",
+        f".nodeset v({control})={bias['vbp']:.5f} v(outp)=0.6 v(outn)=0.6 v(xp)=0.35 v(xn)=0.35",
         "",
         ".control",
         "op",
@@ -396,7 +399,7 @@ def transient_deck(simulator, stage, warmup, vbp):
         lines += [
             "xmdac vinp vinn xp xn outp outn vrefp vrefn vcm vcmi ps psb pse pa pab 0 vdd pa pab 0 vdd vdd 0 stage1_mdac",
             "xtrim xp xn vrefp vrefn vcm vcmi 0 vdd pa pab 0 vdd ps psb pse 0 vdd 0 0 vdd 0 stage1_trim",
-            "xota xn xp outp outn vcm ps psb pa pab vbp vbpc vbnc vbn pd vdd 0 stage1_ota",
+            "xota xn xp outp outn vcm cmc cmc ps psb pa pab vbp vbpc vbnc vbn pd vdd 0 stage1_ota",
         ]
     else:
         lines += [
@@ -416,7 +419,7 @@ def transient_deck(simulator, stage, warmup, vbp):
         "xlh outp outn t5 t3 0 lh lhb vdd 0 comparator",
         "xll outp outn t3 t5 0 ll llb vdd 0 comparator",
         "",
-        f".ic v(xota.cmc)={vbp:.4f} v(xota.rcp)={vbp:.4f} v(xota.rcn)={vbp:.4f} v(xota.rop)=0.6 v(xota.ron)=0.6 "
+        f".ic v({'cmc' if first else 'xota.cmc'})={vbp:.4f} v(xota.rcp)={vbp:.4f} v(xota.rcn)={vbp:.4f} v(xota.rop)=0.6 v(xota.ron)=0.6 "
         "v(outp)=0.6 v(outn)=0.6",
         ".save v(outp) v(outn)",
         f".tran 1n {amplify[-1][1]:.5e} 0 1n",

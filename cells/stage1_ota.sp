@@ -1,4 +1,4 @@
-.subckt stage1_ota INP INN OUTP OUTN VCM PHS PHSB PHA PHAB VBP VBPC VBNC VBN PD VDD VSS
+.subckt stage1_ota INP INN OUTP OUTN VCM CMS CMC PHS PHSB PHA PHAB VBP VBPC VBNC VBN PD VDD VSS
 
 * tail, 240 uA, twelve bias units
 xtail tail VBP VDD VDD sg13_lv_pmos w=240u l=0.5u ng=48
@@ -14,21 +14,25 @@ xinn foldp INN tail tail sg13_lv_pmos w=20u l=0.18u ng=8
 xsinkp foldp VBN VSS VSS sg13_lv_nmos w=300u l=4u ng=60
 xsinkn foldn VBN VSS VSS sg13_lv_nmos w=300u l=4u ng=60
 
-* nmos cascodes, 120 uA each, at the density of the bias cascode
-xcasnp OUTP VBNC foldp VSS sg13_lv_nmos w=45u l=1u ng=12
-xcasnn OUTN VBNC foldn VSS sg13_lv_nmos w=45u l=1u ng=12
+* nmos cascodes, 120 uA each, at half the current density of the bias cascode
+* The lower gate-source voltage gives the sinks about 40 mV more where VBNC is lowest (ss with bcs resistors).
+* At 45u the sinks and the cmfb sources fell into triode there and the residue shortfall reached 3.3 %.
+xcasnp OUTP VBNC foldp VSS sg13_lv_nmos w=90u l=1u ng=24
+xcasnn OUTN VBNC foldn VSS sg13_lv_nmos w=90u l=1u ng=24
 
-* pmos cascodes, 120 uA each
-xcaspp OUTP VBPC topp VDD sg13_lv_pmos w=120u l=1u ng=24
-xcaspn OUTN VBPC topn VDD sg13_lv_pmos w=120u l=1u ng=24
+* pmos cascodes, 120 uA each, also at half the density, for 40 mV more across the cmfb sources
+xcaspp OUTP VBPC topp VDD sg13_lv_pmos w=240u l=1u ng=48
+xcaspn OUTN VBPC topn VDD sg13_lv_pmos w=240u l=1u ng=48
 
-* pmos sources on the cmfb node, six bias units each
-xsrcp topp cmc VDD VDD sg13_lv_pmos w=120u l=0.5u ng=24
-xsrcn topn cmc VDD VDD sg13_lv_pmos w=120u l=0.5u ng=24
+* pmos sources on the cmfb control node, six bias units each
+xsrcp topp CMC VDD VDD sg13_lv_pmos w=120u l=0.5u ng=24
+xsrcn topn CMC VDD VDD sg13_lv_pmos w=120u l=0.5u ng=24
 
 * cmfb sense capacitors, 60 fF each
-xccp cmc OUTP cap_cmim w=6.3u l=6.3u
-xccn cmc OUTN cap_cmim w=6.3u l=6.3u
+* their plates and the refresh switches are on CMS, joined to CMC one level up, so that a bench can open the
+* common-mode loop on a net of its own
+xccp CMS OUTP cap_cmim w=6.3u l=6.3u
+xccn CMS OUTN cap_cmim w=6.3u l=6.3u
 
 * cmfb refresh capacitors, 60 fF each, as large as the sense capacitors so that each refresh halves the charge error
 xcrp rcp rop cap_cmim w=6.3u l=6.3u
@@ -39,10 +43,10 @@ xs1pn rop PHS OUTP VSS sg13_lv_nmos w=0.5u l=0.3u
 xs1pp rop PHSB OUTP VDD sg13_lv_pmos w=1u l=0.3u
 xs1nn ron PHS OUTN VSS sg13_lv_nmos w=0.5u l=0.3u
 xs1np ron PHSB OUTN VDD sg13_lv_pmos w=1u l=0.3u
-xs2pn rcp PHS cmc VSS sg13_lv_nmos w=0.5u l=0.3u
-xs2pp rcp PHSB cmc VDD sg13_lv_pmos w=1u l=0.3u
-xs2nn rcn PHS cmc VSS sg13_lv_nmos w=0.5u l=0.3u
-xs2np rcn PHSB cmc VDD sg13_lv_pmos w=1u l=0.3u
+xs2pn rcp PHS CMS VSS sg13_lv_nmos w=0.5u l=0.3u
+xs2pp rcp PHSB CMS VDD sg13_lv_pmos w=1u l=0.3u
+xs2nn rcn PHS CMS VSS sg13_lv_nmos w=0.5u l=0.3u
+xs2np rcn PHSB CMS VDD sg13_lv_pmos w=1u l=0.3u
 
 * recharge to VCM and VBP while amplifying
 xs3pn rop PHA VCM VSS sg13_lv_nmos w=0.5u l=0.3u

@@ -28,7 +28,7 @@ def switches(left, right, tap, net, well=None):
     units = [mos(devices[name]) for name in left] + [mirrored(mos(devices[name])) for name in right]
     middle = len(units) // 2
     drawing.band([Tap(tap, net)] + units[:middle] + [Tap(tap, net)] + units[middle:] + [Tap(tap, net)], well=well,
-                 order=pairs(("OUTP", "OUTN"), ("rop", "ron"), ("rcp", "rcn")) + ["cmc", "", "VCM", "VBP", "VSS", "VDD", "", ""])
+                 order=pairs(("OUTP", "OUTN"), ("rop", "ron"), ("rcp", "rcn")) + ["CMS", "", "VCM", "VBP", "VSS", "VDD", "", ""])
 
 
 # nmos sinks and cascodes
@@ -55,9 +55,9 @@ matched("xcaspp", "xcaspn", "ntap1", "VDD", well=True, rows=2,
         order=(pairs(("topp", "topn"), ("OUTP", "OUTN")), pairs(("topn", "topp"), ("OUTN", "OUTP"))))
 
 # cmfb switches and capacitors, the capacitors clear of the trunks over the middle
-# the clock tracks are kept three tracks from cmc, because a net 0.5 fF more to PHS than to PHSB moved the output common mode by 30 mV
+# the clock tracks are kept three tracks from CMS, because a net 0.5 fF more to PHS than to PHSB moved the output common mode by 30 mV
 switches(["xs1pp", "xs2pp", "xs3pp", "xs4pp"], ["xs4np", "xs3np", "xs2np", "xs1np"], "ntap1", "VDD", well=True)
-common = ["VSS", "VDD", "tail", "VBN", "VBNC", "VBP", "VBPC", "cmc", "VCM", "PHS", "PHSB", "PHA", "PHAB", "PD"]
+common = ["VSS", "VDD", "tail", "VBN", "VBNC", "VBP", "CMC", "VBPC", "CMS", "VCM", "PHS", "PHSB", "PHA", "PHAB", "PD"]
 centre = ["rop", "rcp", "topp", "OUTP", "foldp", "INN"] + common + ["INP", "foldn", "OUTN", "topn", "rcn", "ron"]
 capacitors = [devices[name] for name in ("xcrp", "xccp", "xccn", "xcrn")]
 units = [Cap(device["w"], device["l"], *device["nets"][:2]) for device in capacitors]
@@ -65,6 +65,6 @@ drawing.band(units[:2] + [Spacer(TRUNK_PITCH * len(centre) + 2.0)] + units[2:],
              order=pairs(("OUTP", "OUTN"), ("rop", "ron"), ("rcp", "rcn")))
 switches(["xs1pn", "xs2pn", "xs3pn", "xs4pn", "xpdp"], ["xpdn", "xs4nn", "xs3nn", "xs2nn", "xs1nn"], "ptap1", "VSS")
 
-drawing.build(["INP", "INN", "OUTP", "OUTN", "VCM", "PHS", "PHSB", "PHA", "PHAB", "VBP", "VBPC", "VBNC", "VBN", "PD", "VDD", "VSS"],
+drawing.build(["INP", "INN", "OUTP", "OUTN", "VCM", "CMS", "CMC", "PHS", "PHSB", "PHA", "PHAB", "VBP", "VBPC", "VBNC", "VBN", "PD", "VDD", "VSS"],
               trunks={"centre": centre})
 drawing.write(*sys.argv[1:3])
