@@ -34,9 +34,11 @@ xsrcn topn CMC VDD VDD sg13_lv_pmos w=120u l=0.5u ng=24
 xccp CMS OUTP cap_cmim w=6.3u l=6.3u
 xccn CMS OUTN cap_cmim w=6.3u l=6.3u
 
-* cmfb refresh capacitors, 60 fF each, as large as the sense capacitors so that each refresh halves the charge error
-xcrp rcp rop cap_cmim w=6.3u l=6.3u
-xcrn rcn ron cap_cmim w=6.3u l=6.3u
+* cmfb refresh capacitors, 120 fF each, twice the sense capacitors, so that each refresh leaves a third of the charge error
+* They load the outputs only while sampling. At 60 fF the control node climbed so slowly from 0 V, with the outputs
+* at the supply, that the start-up took 15 periods at ff.
+xcrp rcp rop cap_cmim w=8.9u l=8.9u
+xcrn rcn ron cap_cmim w=8.9u l=8.9u
 
 * refresh onto the sense capacitors while sampling
 xs1pn rop PHS OUTP VSS sg13_lv_nmos w=0.5u l=0.3u
