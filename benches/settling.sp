@@ -46,10 +46,10 @@ rinp sinp vinp 100
 rinn sinn vinn 100
 
 .save v(r1p) v(r1n) v(p2)
-* trtol 5, below the default of 7, because runs stopped with a time step too small in the clock generator: with the
-* config's trtol 10 at ff once its p1 drivers grew, and with 7 at sf_cold_hv once the stage-1 cascodes were widened
-* (at tt 9 % more CPU time than 7, and the figures within 1 uV and 0.002 %)
-.option trtol=5
+* trtol 8, because runs stopped with a time step too small in the clock generator: with the config's trtol 10 at ff
+* once its p1 drivers grew, and with the default of 7 at sf_cold_hv once the stage-1 cascodes were widened.
+* trtol 5 also ran every corner, at 25 % more CPU time, and moved no figure by more than 0.04 mV and 0.01 %.
+.option trtol=8
 .tran 1n 1050n 0 1n
 .control
 run

@@ -115,7 +115,7 @@ Misses at the crossings of the ranges
    The block benches at the crossings (doc/crossings.rst) miss three rows, each for a cause that already misses at a corner of the lock. The back-end gain row reads 1.54 % at ff, 1.14 V, 85 C and 1.79 % at ss, 1.14 V, 85 C with bcs passives (10 samples), where the back-end OTA has 46.6 and 44.4 dB. The flash threshold reads 107.5 mV at sf, 1.26 V, -20 C without mismatch. From a control node at 0 V the back-end common mode needs 16 to 18 periods at ff, 1.14 V, 85 C, at ff, 1.26 V, -20 C with wcs passives and at sf, 1.26 V, -20 C. None of the cells concerned was changed, and the rows stay open.
 
 Stage-1 residue short at ss with bcs resistors
-   At ss (1.14 V, 85 C) with bcs resistors the stage-1 residue shortfall before trim read 3.27 % against the trim range's 3.25 %, and 1.86 % with wcs resistors. The bias cell sets the cascode gates by resistor drops, so with bcs resistors VBNC was 44 mV lower and VBPC 34 mV higher than with wcs. The NMOS sinks were left 0.155 to 0.172 V against a saturation voltage of 0.199 V, and the CMFB sources 0.12 V against 0.17 V, at a residue of 0.47 V. Both cascodes now run at half the current density of the bias cascodes (NMOS 90/1 um, PMOS 240/1 um), whose lower gate-source voltages return about 40 mV to the sinks and the sources. The residue shortfall reads 0.82 to 1.54 % at the corners of the lock and the crossings, and the OTA's open-loop gain 46.3 dB at ss against 43.6 dB.
+   At ss (1.14 V, 85 C) with bcs resistors the stage-1 residue shortfall before trim read 3.27 % against the trim range's 3.25 %, and 1.86 % with wcs resistors. The bias cell sets the cascode gates by resistor drops, so with bcs resistors VBNC was 44 mV lower and VBPC 34 mV higher than with wcs. The NMOS sinks were left 0.155 to 0.172 V against a saturation voltage of 0.199 V, and the CMFB sources 0.12 V against 0.17 V, at a residue of 0.47 V. Both cascodes now run at half the current density of the bias cascodes (NMOS 90/1 um, PMOS 240/1 um), whose lower gate-source voltages return about 40 mV to the sinks and the sources. The residue shortfall reads 0.82 to 1.55 % at the corners of the lock and the crossings, and the OTA's open-loop gain 46.3 dB at ss against 43.6 dB.
 
 Stage-1 CMFB start-up slower with the wider cascodes
    With the wider cascodes, the cmfb_startup row read 17 periods at ff from 0 V (stage 1 15, back end 17), against 14. While the outputs sit at the supply, each refresh moves the control node only by about Cr / (Cr + Cc + Cgate) of its distance, about a tenth with 60 fF refresh capacitors against about 0.4 pF of source gate on each side, and the stage-1 common mode then undershot VCM by 34 mV as it left the rail. The refresh capacitors load the outputs only while sampling, so they were doubled to 120 fF, which leaves a third of the charge error after each refresh. The row reads 13 periods at ff and 11 at ss_cold from 0 V, 7 and 8 from VDD.
@@ -234,4 +234,4 @@ Settling bench stopped at ff after the clock drivers grew
    With buf_16 and inv_16 on p1, the settling bench at ff stopped at 55.7 ns with a time step too small at clk_inv in the clock generator, on trap with trtol 10, in a clean-clone CI run; every other bench that holds the clock generator ran. gear ran it but moved the tt figure from 0.183 to 0.065 mV, beyond the 0.1 mV that a solver setting may move it, and abstol 1e-10 with vntol 1e-5 still stopped. trtol 7 ran it (0.119 mV at ff) and moved the tt figure to 0.194 mV, so the settling deck sets trtol 7 for itself.
 
 Settling bench stopped at sf_cold_hv after the cascodes were widened
-   With the wider stage-1 cascodes the settling bench stopped at sf_cold_hv at 531 ns, on the clock edge that opens the long amplify phase, with a time step too small at p1e_n in the clock generator (trap, trtol 7). trtol 5 and 8 and gear each ran it (0.141, 0.131 and 0.018 mV). gear would damp the ringing that the row measures, so the deck now sets trtol 5. It ran at the four corners and the eight crossings, and moved the figures at tt by 1 uV and 0.002 %.
+   With the wider stage-1 cascodes the settling bench stopped at sf_cold_hv at 531 ns, on the clock edge that opens the long amplify phase, with a time step too small at p1e_n in the clock generator (trap, trtol 7). trtol 5 and 8 and gear each ran it (0.141, 0.131 and 0.018 mV). gear would damp the ringing that the row measures. trtol 8 and trtol 5 each ran the four corners and the eight crossings with figures within 0.04 mV and 0.01 % of each other, and trtol 8 at the CPU time of 7 (39 s a run against 49 s), so the deck now sets trtol 8.
