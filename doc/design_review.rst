@@ -152,5 +152,25 @@ The first transistor landing and the plan change that followed it (equal stage-1
      - misses the CI aim
      - Every bench has a line in the budget, and the CPU seconds of each bench are recorded in the README from the CI run.
      - README, simulation time
+   * - V2
+     - loop1 probed a node inside a cap_cmim and altered its inner resistor. On the extraction the alter cut the sense capacitors off the control node and the probe hung on a new floating node, so the common-mode loop was measured open.
+     - wrong figure
+     - stage1_ota brings its sense-capacitor plates and refresh switches out on CMS, joined to CMC in levels/stage1.sp. loop1 breaks the common-mode loop between CMS and CMC, and no bench reaches inside a kit device.
+     - ota1_pm_dm and ota1_pm_cm on the extraction at every corner
+   * - V3
+     - The clockgen bench timed P1 against P2 only, while P1B and P2B came from inverters one stage ahead of the P1 and P2 buffers. At ff the gap that the transmission gates see was 0.703 ns against the 0.733 ns printed.
+     - margin
+     - Each gap is read as the earlier of a phase and its complement turning on minus the later of the other pair turning off. The complements come through three tapered inverters and cross within 10 ps of their phases, small capacitors on the delay lines centre the gap and the lead, and the unused early complements P1EB and P2EB are gone.
+     - clock_gap_min, clock_gap_max, clock_early_min and clock_early_max at every corner and crossing
+   * - V4
+     - On a fresh clone make function stopped at once, because the extracted netlists of the drawn cells did not exist yet.
+     - blocks a user
+     - Every make target that simulates the drawn cells depends on make extracted, which takes seconds.
+     - make function in a fresh clone with an empty HOME
+   * - V14
+     - No transistor bench drove FORCE with TEST low, so a force multiplexer whose TEST input was lost would pass every row.
+     - misses a fault unseen
+     - The function bench converts two inputs inside D1 = 0 unforced and then forced the far way with TEST low (FORCE 01 at +99.6 mV, 11 at -99.6 mV), where a leak takes the residue 0.2 V past the back end's range, and counts the codes that differ.
+     - force_leak row at tt; a copy with the AND gate's TEST input tied to its other input read 2 (codes 153 to 127 and 102 to 128)
 
 Each fix has run in the clean-clone CI run of this landing (b672589). threshold (L3), cmfb_startup (L4) and wake are met there since the comparator's source degeneration, the half-size dummies on the back-end CMFB node and the restart of the bias lines. gain (L5, 1.58 % at ss) is still missed and stands in signoff/pending with four recorded attempts. The run took about 10,320 CPU-seconds and 1,580 s on eight cores with the model, the spectrum, the logic bench, the flow and all four faults, inside the budget of P3 and P4, although the same work read about 11,830 CPU-seconds on a busier host; the whole-converter transient costs 7.2 to 7.7 s a period on a loaded machine against the 6 s planned on an idle core.
