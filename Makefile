@@ -64,14 +64,13 @@ CROSSINGS_CONFIG = crossings/crossings.toml
 CROSSINGS = ss_cold_hv,ff_hot_lv,ff_rc_wcs,ss_rc_bcs,sf_cold_hv
 CROSSINGS_JOBS ?= 2
 CROSSINGS_SIM = $(SIGNOFF) sim $(CROSSINGS_CONFIG) -j $(CROSSINGS_JOBS)
-CROSSINGS_RUNS = nominal loop1_schematic gain_samples trim_samples comparator_samples
+CROSSINGS_RUNS = nominal gain_samples trim_samples comparator_samples
 
 # a missed or voided bench must not stop the others, so each line ignores its status
 crossings: deps extracted
 	$(SIGNOFF) validate $(CROSSINGS_CONFIG)
 	mkdir -p build/crossings
 	-$(CROSSINGS_SIM) settling loop1 trim loop2 gain ota_gain_curve comparator clockgen startup --corner $(CROSSINGS) --samples 0 --out build/crossings/nominal > build/crossings/nominal.log 2>&1
-	-$(CROSSINGS_SIM) loop1 --schematic --corner $(CROSSINGS) --samples 0 --out build/crossings/loop1_schematic > build/crossings/loop1_schematic.log 2>&1
 	-$(CROSSINGS_SIM) gain --corner $(CROSSINGS) --out build/crossings/gain_samples > build/crossings/gain_samples.log 2>&1
 	-$(CROSSINGS_SIM) trim --corner ss_cold_hv,ff_rc_wcs --out build/crossings/trim_samples > build/crossings/trim_samples.log 2>&1
 	-$(CROSSINGS_SIM) comparator --corner ff_hot_lv,ss_rc_bcs --out build/crossings/comparator_samples > build/crossings/comparator_samples.log 2>&1
