@@ -85,14 +85,14 @@ Each leaf block is one hand-written SPICE subcircuit in `cells/`. The levels in 
 |---|---|
 | stage1_mdac | flip-around MDAC, Cs = Cf = 4 x 50 fF per side in one common-centroid array in a ring of dummies, bottom-plate sampling with early-opening top plates, three-level reference selection, transmission gates |
 | stage1_trim | binary array of 15 cap_cmim units of 1.15 um plus two on the other side's bus per side (code 0 at -0.5 %), common centroid in a ring of dummies, behind a 15.9 fF (p) and 15.1 fF (n) bridge sized on the extracted cell, its reference bus and code switches |
-| stage1_ota | folded-cascode OTA, PMOS input pair, sinks carrying the whole tail current, switched-capacitor CMFB with equal sense and refresh capacitors, power-down |
+| stage1_ota | folded-cascode OTA, PMOS input pair, sinks carrying the whole tail current, cascodes at half the current density of the bias cascodes, switched-capacitor CMFB with refresh capacitors twice the sense capacitors and the sense plates on a port of their own (CMS, joined to CMC in the stage), power-down |
 | backend_mdac | the back-end MDAC, Cs = Cf = 100 fF per side |
 | backend_ota | the stage-2 to stage-6 OTA, 80 uA tail and sinks |
 | comparator | StrongARM with input and reference pairs, NAND SR latch |
 | ladder | 8-segment rppd ladder with decoupled taps and power-down switches |
 | stage1_force | the force multiplexer of stage 1, from sg13g2 standard cells |
 | decision | thermometer decoding and reference-switch drivers from sg13g2 standard cells, in every stage |
-| clockgen | non-overlapping phases with early phases, from sg13g2 standard cells |
+| clockgen | non-overlapping phases and their complements, each complement within 10 ps of its phase, early phases for the NMOS top-plate switches, from sg13g2 standard cells |
 | bias | mirrors of IBIAS and cascode biases, weak power-down clamps that leave VBN biased |
 
 `rtl/birsta_logic.sv` captures the decisions, aligns them, applies the overlap correction and drives RAWOUT. The transistor benches do not model the logic: they write the decision waveforms, and `birsta/decode.py` runs `birsta_logic` on them in Icarus, so the RTL decodes every transistor run. The production trim procedure, the staircase, DNL and spectrum measures are in the Python package `birsta/`.
@@ -103,7 +103,7 @@ Each leaf block is one hand-written SPICE subcircuit in `cells/`. The levels in 
 
 stage1_ota, comparator, stage1_mdac and stage1_trim are each drawn by a short KLayout Python script in `layout/` with the kit's PCells, created one at a time, and the kit's standard cells read at build time. Every script reads its device sizes from the cell's SPICE file, so a size change needs no edit to a script. `make layout` writes `build/gds/CELL.gds`, and `make layout-images` redraws the OTA and comparator plots in `doc/img/`. Matched devices are common-centroid with dummies: the OTA's input pair, tail and sink mirrors, the comparator's input and reference pairs (cross-coupled), Cs and Cf of both sides in one array, and the trim units of both sides in another, each array in a ring of dummy units.
 
-Each drawn cell has a configuration of kind analog (`signoff/CELL.toml`, with the corners of the lock) that holds DRC in the kit's KLayout deck, LVS, a capacitance-only extraction and one row of its own. All four ended in SIGNOFF PASS in the CI run. `make extracted` runs `signoff extract` on each of them and merges the parallel fingers of Magic's netlist back into one device each (`scripts/merge_fingers.py`), keeping every wiring capacitance, and `signoff/birsta.toml` simulates those netlists. Magic lists every finger as a device of its own, 350 MOS in place of 29 in the stage-1 OTA.
+Each drawn cell has a configuration of kind analog (`signoff/CELL.toml`, with the corners of the lock) that holds DRC in the kit's KLayout deck, LVS, a capacitance-only extraction and one row of its own. All four ended in SIGNOFF PASS in the CI run. `make extracted` runs `signoff extract` on each of them and merges the parallel fingers of Magic's netlist back into one device each (`scripts/merge_fingers.py`), keeping every wiring capacitance, and `signoff/birsta.toml` simulates those netlists. Magic lists every finger as a device of its own, 350 MOS in place of 29 in the stage-1 OTA. Where a merged device matches exactly one schematic device by model and nets, it takes that device's name, so that an operating-point printout of an extracted run can be read against the schematic. No bench refers to a device inside a drawn cell, because the extraction may name it differently: a loop that must be broken inside a cell is broken at a port of its own (CMS of the OTAs).
 
 | Cell | Area | Own row, worst corner |
 |---|---|---|
