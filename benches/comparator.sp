@@ -33,7 +33,7 @@ vib ibias_src 0 {vdd}
 iib ibias_src ibias 20u
 vpd pd_src 0 0
 rpd pd_src pd 100
-xbias ibias pd vbp vbpc vbnc vbn vdd 0 bias
+xbias ibias pd vbp vbpc vbnc vbn vbf vdd 0 bias
 
 * clock phases from the bench in place of the clock generator, timed like it at tt
 * gap 1.0 ns, early phases fall 0.43 ns ahead, CK1 rises 0.05 ns after P1 falls and falls as P1 rises
@@ -103,7 +103,7 @@ rinn vinn_src vinn 100
 
 * back-end stage amplifying on p1 with the middle reference
 xmdac vinp vinn xp xn outp outn vrefp vrefn vcm vcmi p2 p2b p2e p1 p1b 0 vdd p1 p1b 0 vdd vdd 0 backend_mdac
-xota xn xp outp outn vcm p2 p2b p1 p1b vbp vbpc vbnc vbn pd vdd 0 backend_ota
+xota xn xp outp outn vcm cmc cmc gp gp p2 p2b p1 p1b vbp vbpc vbnc vbn vbf pd vdd 0 backend_ota
 xwxp xp 0 cparasitic c=3f
 xwxn xn 0 cparasitic c=3f
 xwop outp 0 cparasitic c=10f
@@ -115,7 +115,7 @@ xwon outn 0 cparasitic c=10f
 * current in the transient. The flash case then starts its output common mode 7 mV (ff), 20 mV (tt) and
 * 48 mV (ss_cold) from the steady state, which the first bisection steps are coarse enough to bear.
 vhold cmfb_start vbp 0.02
-lholdcmc xota.cmc cmfb_start 1e6
+lholdcmc cmc cmfb_start 1e6
 lholdrcp xota.rcp vbp 1e6
 lholdrcn xota.rcn vbp 1e6
 .ic v(outp)=0.6 v(outn)=0.6 v(xota.rop)=0.6 v(xota.ron)=0.6

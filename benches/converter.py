@@ -151,7 +151,8 @@ def steady_start(bias):
     """
     start = dict(bias)
     for stage in STAGES:
-        start[f"xdut.xs{stage}.xota.cmc"] = bias["xdut.vbp"]
+        control = "xota.cmc" if stage == 1 else "cmc"
+        start[f"xdut.xs{stage}.{control}"] = bias["xdut.vbp"]
         start[f"xdut.r{stage}p"] = start[f"xdut.r{stage}n"] = 0.6
     return start
 

@@ -18,7 +18,7 @@ vib sib 0 {vdd}
 iib sib ibias 20u
 vpd spd 0 0
 rpd spd pd 100
-xbias ibias pd vbp vbpc vbnc vbn vdd 0 bias
+xbias ibias pd vbp vbpc vbnc vbn vbf vdd 0 bias
 
 * two-phase clock with 1 ns gaps and early phases 0.45 ns ahead, 100 ps edges
 * twenty-one normal periods, then a 250 ns amplify phase from the series sources
@@ -59,7 +59,7 @@ rinn sinn vinn 100
 
 * stage under test, samples on p2 and amplifies on p1
 xmdac vinp vinn xp xn outp outn vrefp vrefn vcm vcmi p2 p2b p2e p1 p1b up upb mid midb 0 vdd vdd 0 backend_mdac
-xota xn xp outp outn vcm p2 p2b p1 p1b vbp vbpc vbnc vbn pd vdd 0 backend_ota
+xota xn xp outp outn vcm cmc cmc gp gp p2 p2b p1 p1b vbp vbpc vbnc vbn vbf pd vdd 0 backend_ota
 xwxp xp 0 cparasitic c=5f
 xwxn xn 0 cparasitic c=5f
 xwop outp 0 cparasitic c=10f
@@ -71,11 +71,11 @@ rlop lop vcm 10k
 rlon lon vcm 10k
 
 * the cmfb node starts near its steady state, because the op has no dc path there and would leave the outputs railed for many periods
-.nodeset v(vbn)=0.33 v(vbnc)=0.59 v(vbp)=0.74 v(vbpc)=0.49 v(xota.cmc)=0.74 v(outp)=0.6 v(outn)=0.6
-.ic v(xota.cmc)={vdd - 0.47} v(outp)=0.6 v(outn)=0.6
+.nodeset v(vbn)=0.33 v(vbnc)=0.59 v(vbp)=0.74 v(vbpc)=0.49 v(cmc)=0.74 v(outp)=0.6 v(outn)=0.6
+.ic v(cmc)={vdd - 0.47} v(outp)=0.6 v(outn)=0.6
 
 .control
-save v(outp) v(outn) v(vrefp) v(vrefn)
+save v(outp) v(outn) v(vrefp) v(vrefn) v(gp) v(xota.gn)
 tran 0.5n 1300n
 let vod = v(outp) - v(outn)
 
@@ -97,6 +97,17 @@ meas tran vrefn find v(vrefn) at=1024.2n
 * the same 250 mV input read at the load's sampling instant and at the end of the long phase
 meas tran rshort find vod at=1073.6n
 meas tran rlong find vod at=1298.6n
+
+* the same phase earlier, where a slow booster doublet would show
+meas tran r12 find vod at=1062n
+meas tran r16 find vod at=1066n
+meas tran r20 find vod at=1070n
+
+* booster outputs over the full-scale step from +250 mV to -250 mV
+meas tran gpmin min v(gp) from=850n to=925n
+meas tran gpmax max v(gp) from=850n to=925n
+meas tran gnmin min v(xota.gn) from=850n to=925n
+meas tran gnmax max v(xota.gn) from=850n to=925n
 
 * gain from the zero-input residue, so offset drops out
 let vin = vector(8)
@@ -135,6 +146,9 @@ let outmax = vecmax(abs(res))
 let settle = 100*abs(rshort - rlong)/(2*vin[6])
 let errlong = 100*abs((rlong - r0)/(2*vin[6]) - 1)
 let err250 = err[6]
+let settle12 = 100*abs(r12 - rlong)/(2*vin[6])
+let settle16 = 100*abs(r16 - rlong)/(2*vin[6])
+let settle20 = 100*abs(r20 - rlong)/(2*vin[6])
 echo "error_pct = $&errmax"
 echo "error_175_pct = $&errinner"
 echo "step_error_pct = $&steperr"
@@ -143,5 +157,12 @@ echo "residue_max_v = $&outmax"
 echo "settling_pct = $&settle"
 echo "error_250_settled_pct = $&errlong"
 echo "error_250_pct = $&err250"
+echo "settling_12ns_pct = $&settle12"
+echo "settling_16ns_pct = $&settle16"
+echo "settling_20ns_pct = $&settle20"
+echo "booster_p_min_v = $&gpmin"
+echo "booster_p_max_v = $&gpmax"
+echo "booster_n_min_v = $&gnmin"
+echo "booster_n_max_v = $&gnmax"
 .endc
 .end

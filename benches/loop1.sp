@@ -18,7 +18,7 @@ vib sib 0 {vdd}
 iib sib ibias 20u
 vpd spd 0 0
 rpd spd pd 100
-xbias ibias pd vbp vbpc vbnc vbn vdd 0 bias
+xbias ibias pd vbp vbpc vbnc vbn vbf vdd 0 bias
 
 * two-phase clock with 1 ns gaps and early phases 0.45 ns ahead, 100 ps edges
 * dc values hold the amplify phase of the stage under test for .op and .ac

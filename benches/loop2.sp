@@ -19,7 +19,7 @@ vib sib 0 {vdd}
 iib sib ibias 20u
 vpd spd 0 0
 rpd spd pd 100
-xbias ibias pd vbp vbpc vbnc vbn vdd 0 bias
+xbias ibias pd vbp vbpc vbnc vbn vbf vdd 0 bias
 
 * two-phase clock with 1 ns gaps and early phases 0.45 ns ahead, 100 ps edges
 * dc values hold the amplify phase of the stage under test for .op and .ac
@@ -55,7 +55,7 @@ rinn sinn vinn 100
 
 * heavy load: the stage under test drives the next stage in its sampling phase, with its comparators
 xmdac vinp vinn xp xn outp outn vrefp vrefn vcm vcmi p2 p2b p2e p1 p1b 0 vdd p1 p1b 0 vdd vdd 0 backend_mdac
-xota xn xp op on vcm p2 p2b p1 p1b vbp vbpc vbnc vbn pd vdd 0 backend_ota
+xota xn xp op on vcm cms cmc gp gp p2 p2b p1 p1b vbp vbpc vbnc vbn vbf pd vdd 0 backend_ota
 xwxp xp 0 cparasitic c=5f
 xwxn xn 0 cparasitic c=5f
 xwop outp 0 cparasitic c=10f
@@ -68,7 +68,7 @@ xlcl outp outn t3 t5 ck lcl lclb vdd 0 comparator
 
 * light load: stage 6 drives the flash and its MDAC-sized dummy load
 xmdacs vinp vinn sxp sxn soutp soutn vrefp vrefn vcm vcmi p2 p2b p2e p1 p1b 0 vdd p1 p1b 0 vdd vdd 0 backend_mdac
-xotas sxn sxp sop son vcm p2 p2b p1 p1b vbp vbpc vbnc vbn pd vdd 0 backend_ota
+xotas sxn sxp sop son vcm scms scmc sgp sgp p2 p2b p1 p1b vbp vbpc vbnc vbn vbf pd vdd 0 backend_ota
 xwsxp sxp 0 cparasitic c=5f
 xwsxn sxn 0 cparasitic c=5f
 xwsop soutp 0 cparasitic c=10f
@@ -87,15 +87,10 @@ istp 0 sop dc 0 ac 0
 vstn son soutn dc 0 ac 0
 istn 0 son dc 0 ac 0
 
-* common-mode-loop probes between the sense capacitors and the cmfb node
-* each sense capacitor's series resistor is opened after the transient, which leaves this path alone
-rcs1 xota.xccp.1 cms 1m
-rcs2 xota.xccn.1 cms 1m
-vtc cms xota.cmc dc 0 ac 0
+* common-mode-loop probes between the OTA's sense plates and its source gates
+vtc cms cmc dc 0 ac 0
 itc 0 cms dc 0 ac 0
-rscs1 xotas.xccp.1 scms 1m
-rscs2 xotas.xccn.1 scms 1m
-vstc scms xotas.cmc dc 0 ac 0
+vstc scms scmc dc 0 ac 0
 istc 0 scms dc 0 ac 0
 
 * dc-only holds of the capacitor charges, opened during the transient
@@ -104,7 +99,7 @@ istc 0 scms dc 0 ac 0
 bav ocm 0 v = (v(op) + v(on))/2
 rhcm ocm hcm1 1g
 lhcm hcm1 hcm2 1e6
-vhcm hcm2 xota.cmc dc 0
+vhcm hcm2 cmc dc 0
 rhp outp hp1 1g
 lhp hp1 hp2 1e6
 vhp hp2 xp dc 0
@@ -114,7 +109,7 @@ vhn hn2 xn dc 0
 bsav socm 0 v = (v(sop) + v(son))/2
 rshcm socm shcm1 1g
 lshcm shcm1 shcm2 1e6
-vshcm shcm2 xotas.cmc dc 0
+vshcm shcm2 scmc dc 0
 rshp soutp shp1 1g
 lshp shp1 shp2 1e6
 vshp shp2 sxp dc 0
@@ -122,14 +117,14 @@ rshn soutn shn1 1g
 lshn shn1 shn2 1e6
 vshn shn2 sxn dc 0
 
-.nodeset v(vbn)=0.33 v(vbnc)=0.59 v(vbp)=0.74 v(vbpc)=0.49 v(xota.cmc)=0.74 v(op)=0.6 v(on)=0.6 v(xp)=0.35 v(xn)=0.35
-.nodeset v(xotas.cmc)=0.74 v(sop)=0.6 v(son)=0.6 v(sxp)=0.35 v(sxn)=0.35
+.nodeset v(vbn)=0.33 v(vbnc)=0.59 v(vbp)=0.74 v(vbpc)=0.49 v(cmc)=0.74 v(op)=0.6 v(on)=0.6 v(xp)=0.35 v(xn)=0.35
+.nodeset v(scmc)=0.74 v(sop)=0.6 v(son)=0.6 v(sxp)=0.35 v(sxn)=0.35
 
 .control
 * margins of both loads, kept in the constant plot across the analyses
 let margins = vector(4)
-save v(outp) v(outn) v(op) v(on) v(xp) v(xn) v(xota.cmc) v(cms) v(vdd) v(xota.tail) i(vtp) i(vtc)
-save v(soutp) v(soutn) v(sop) v(son) v(sxp) v(sxn) v(xotas.cmc) v(scms) i(vstp) i(vstc)
+save v(outp) v(outn) v(op) v(on) v(xp) v(xn) v(cmc) v(cms) v(vdd) v(xota.tail) i(vtp) i(vtc)
+save v(soutp) v(soutn) v(sop) v(son) v(sxp) v(sxn) v(scmc) v(scms) i(vstp) i(vstc)
 tran 0.5n 1.5u
 
 * charges at the end of the last amplify phase
@@ -137,12 +132,12 @@ meas tran vop find v(op) at=1.474u
 meas tran von find v(on) at=1.474u
 meas tran vxp find v(xp) at=1.474u
 meas tran vxn find v(xn) at=1.474u
-meas tran vcmc find v(xota.cmc) at=1.474u
+meas tran vcmc find v(cmc) at=1.474u
 meas tran svop find v(sop) at=1.474u
 meas tran svon find v(son) at=1.474u
 meas tran svxp find v(sxp) at=1.474u
 meas tran svxn find v(sxn) at=1.474u
-meas tran svcmc find v(xotas.cmc) at=1.474u
+meas tran svcmc find v(scmc) at=1.474u
 let vod = v(outp) - v(outn)
 meas tran vfinal find vod at=1.474u
 meas tran vpeak max vod from=1.4505u to=1.4744u
@@ -156,7 +151,7 @@ set overshoot = "$&overshoot"
 set sovershoot = "$&sovershoot"
 set outcm_tran = "$&outcm_tran"
 
-* hold the charges and open the sense capacitors' series resistors
+* hold the charges
 let hcm = (vop + von)/2 - vcmc
 let hp = vop - vxp
 let hn = von - vxn
@@ -166,8 +161,6 @@ alter rhn = 1
 alter vhcm dc = hcm
 alter vhp dc = hp
 alter vhn dc = hn
-alter r.xota.xccp.r1 = 1e12
-alter r.xota.xccn.r1 = 1e12
 let shcm = (svop + svon)/2 - svcmc
 let shp = svop - svxp
 let shn = svon - svxn
@@ -177,8 +170,6 @@ alter rshn = 1
 alter vshcm dc = shcm
 alter vshp dc = shp
 alter vshn dc = shn
-alter r.xotas.xccp.r1 = 1e12
-alter r.xotas.xccn.r1 = 1e12
 
 op
 let outcm = (v(op) + v(on))/2

@@ -9,7 +9,7 @@ vib sib 0 {vdd}
 iib sib ibias 20u
 vpd spd 0 0
 rpd spd pd 100
-xbias ibias pd vbp vbpc vbnc vbn vdd 0 bias
+xbias ibias pd vbp vbpc vbnc vbn vbf vdd 0 bias
 
 * amplify phase held
 vphs phs 0 0
@@ -17,7 +17,7 @@ vphsb phsb 0 {vdd}
 vpha pha 0 {vdd}
 vphab phab 0 0
 
-xota inp inn outp outn vcm phs phsb pha phab vbp vbpc vbnc vbn pd vdd 0 backend_ota
+xota inp inn outp outn vcm cmc cmc gp gp phs phsb pha phab vbp vbpc vbnc vbn vbf pd vdd 0 backend_ota
 xlp outp 0 cap_cmim w=11u l=11u
 xln outn 0 cap_cmim w=11u l=11u
 
@@ -31,7 +31,7 @@ lfn fbn inn 1e6
 * behavioural average, because rshunt on every node pulls a 100 Mohm average far from the outputs
 bav ocm 0 v = (v(outp) + v(outn))/2
 lcm ocm hcm 1e6
-vhcm hcm xota.cmc dc 0
+vhcm hcm cmc dc 0
 
 * differential test signal through large capacitors
 vac sac 0 dc 0 ac 1
@@ -40,7 +40,7 @@ eacn sacn 0 sac 0 -0.5
 cip sacp inp 1u
 cin sacn inn 1u
 
-.nodeset v(vbn)=0.33 v(vbnc)=0.59 v(vbp)=0.74 v(vbpc)=0.49 v(xota.cmc)=0.74 v(outp)=0.6 v(outn)=0.6 v(inp)=0.35 v(inn)=0.35
+.nodeset v(vbn)=0.33 v(vbnc)=0.59 v(vbp)=0.74 v(vbpc)=0.49 v(cmc)=0.74 v(outp)=0.6 v(outn)=0.6 v(inp)=0.35 v(inn)=0.35
 
 .control
 save v(outp) v(outn) v(vbp) v(vcm)

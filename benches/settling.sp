@@ -5,7 +5,7 @@ stage-1 settling, full-scale residue step into stage 2
 
 * cmfb control nodes start at vdd - 0.47 V, within 55 mV of their steady state at every corner, because the op
 * has no dc path there. The outputs still need several periods of refresh, so nothing is measured before period 10.
-.ic v(xs1.xota.cmc)={vdd - 0.47} v(xs2.xota.cmc)={vdd - 0.47}
+.ic v(xs1.xota.cmc)={vdd - 0.47} v(xs2.cmc)={vdd - 0.47}
 
 * power-down low, force and trim pins low, trim at code 2
 vpd spd 0 0

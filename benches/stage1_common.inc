@@ -1,9 +1,9 @@
 * stage 1 with stage 2 as its load
 xclk clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb ck1 ck2 vdd 0 clockgen
-xbias ibias pd vbp vbpc vbnc vbn vdd 0 bias
+xbias ibias pd vbp vbpc vbnc vbn vbf vdd 0 bias
 xlad vrefp vrefn pd t1 t2 t3 t4 t5 t6 t7 vdd 0 ladder
 xs1 vinp vinn r1p r1n vrefp vrefn vcm vcmi t5 t3 p1 p1b p1e p2 p2b ck1 test f1 f0 trim0 trim1 trim2 trim3 vbp vbpc vbnc vbn pd d1h d1l vdd 0 stage1
-xs2 r1p r1n r2p r2n vrefp vrefn vcm vcmi t5 t3 p2 p2b p2e p1 p1b ck2 vbp vbpc vbnc vbn pd d2h d2l vdd 0 backend_stage
+xs2 r1p r1n r2p r2n vrefp vrefn vcm vcmi t5 t3 p2 p2b p2e p1 p1b ck2 vbp vbpc vbnc vbn vbf pd d2h d2l vdd 0 backend_stage
 xl3p r2p 0 cap_cmim w=8.1u l=8.1u
 xl3n r2n 0 cap_cmim w=8.1u l=8.1u
 xwp1 p1 0 cparasitic c=30f

@@ -20,7 +20,7 @@ vib sib 0 {vdd}
 iib sib ibias 20u
 vpd spd 0 0
 rpd spd pd 100
-xbias ibias pd vbp vbpc vbnc vbn vdd 0 bias
+xbias ibias pd vbp vbpc vbnc vbn vbf vdd 0 bias
 
 * two-phase clock with 1 ns gaps and early phases 0.45 ns ahead, 100 ps edges
 vp1 sp1 0 pulse(0 {vdd} 0.45n 0.1n 0.1n 23.9n 50n)
@@ -53,7 +53,7 @@ xwo1n o1n 0 cparasitic c=10f
 
 * a back-end stage behind it, samples on p2 and amplifies on p1
 xmdac2 o1p o1n x2p x2n o2p o2n vrefp vrefn vcm vcmi p2 p2b p2e p1 p1b 0 vdd p1 p1b 0 vdd vdd 0 backend_mdac
-xota2 x2n x2p o2p o2n vcm p2 p2b p1 p1b vbp vbpc vbnc vbn pd vdd 0 backend_ota
+xota2 x2n x2p o2p o2n vcm cmc2 cmc2 gp2 gp2 p2 p2b p1 p1b vbp vbpc vbnc vbn vbf pd vdd 0 backend_ota
 xwx2p x2p 0 cparasitic c=3f
 xwx2n x2n 0 cparasitic c=3f
 xwo2p o2p 0 cparasitic c=10f
@@ -65,7 +65,7 @@ rlop lop vcm 10k
 rlon lon vcm 10k
 
 * both cmfb control nodes start at a rail
-.ic v(xota1.cmc)={start * vdd} v(xota2.cmc)={start * vdd}
+.ic v(xota1.cmc)={start * vdd} v(cmc2)={start * vdd}
 
 .save v(o1p) v(o1n) v(o2p) v(o2n)
 .tran 1n 1500n 0 1n

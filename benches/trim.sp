@@ -2,7 +2,7 @@ stage-1 reference step over the sixteen trim codes
 .include levels/stage1.sp
 
 * stage 1 with the sampling side of stage 2 as its load
-xbias ibias pd vbp vbpc vbnc vbn vdd 0 bias
+xbias ibias pd vbp vbpc vbnc vbn vbf vdd 0 bias
 xlad vrefp vrefn pd t1 t2 t3 t4 t5 t6 t7 vdd 0 ladder
 xs1 vinp vinn r1p r1n vrefp vrefn vcm vcmi t5 t3 p1 p1b p1e p2 p2b ck1 test f1 f0 trim0 trim1 trim2 trim3 vbp vbpc vbnc vbn pd d1h d1l vdd 0 stage1
 

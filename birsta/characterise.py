@@ -175,7 +175,7 @@ def bench_supplies(vdd, decoupled=True):
         "vci sci 0 0.35", "rci sci vcmi 10",
         f"vib sib 0 {vdd}", "iib sib ibias 20u",
         "vpd spd 0 0", "rpd spd pd 100",
-        "xbias ibias pd vbp vbpc vbnc vbn vdd 0 bias",
+        "xbias ibias pd vbp vbpc vbnc vbn vbf vdd 0 bias",
     ]
     if decoupled:
         lines += [f"xd{node} {node} 0 cap_cmim w=60u l=60u" for node in ("vrefp", "vrefn", "vcm", "vcmi")]
@@ -184,7 +184,7 @@ def bench_supplies(vdd, decoupled=True):
 
 def bias_nodes(netlist):
     """Nodes of the bias cell in the corner's netlist, as the bench's instance xbias names them."""
-    ports = ["ibias", "pd", "vbp", "vbpc", "vbnc", "vbn", "vdd", "0"]
+    ports = ["ibias", "pd", "vbp", "vbpc", "vbnc", "vbn", "vbf", "vdd", "0"]
     found, inside, names = [], False, {}
     for line in Path(netlist).read_text().splitlines():
         fields = line.split()
@@ -241,6 +241,10 @@ def amplify_deck(simulator, stage, bias):
     first = stage == "stage1"
     ota = "stage1_ota" if first else "backend_ota"
     mdac = "stage1_mdac" if first else "backend_mdac"
+    # the back-end OTA brings its CMFB sense and control nodes out, joined here as at the stage level
+    control = "xota.cmc" if first else "cmc"
+    ports = "vcm" if first else "vcm cmc cmc gp gp"
+    biases = "vbp vbpc vbnc vbn" if first else "vbp vbpc vbnc vbn vbf"
     lines = simulator.preamble(f"{stage} in its amplify phase, gains and noise from DC and AC analyses")
     lines += bench_supplies(vdd, decoupled=False)
     lines += [
@@ -250,7 +254,7 @@ def amplify_deck(simulator, stage, bias):
         f"vup up 0 {vdd}", "vupb upb 0 0", "vmid mid 0 0", f"vmidb midb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
         "vin sin 0 0.6", "rinp sin vinp 100", "rinn sin vinn 100",
         f"xmdac vinp vinn xp xn outp outn vrefp vrefn vcm vcmi ps psb pse pa pab up upb mid midb dn dnb vdd 0 {mdac}",
-        f"xota xn xp outp outn vcm ps psb pa pab vbp vbpc vbnc vbn pd vdd 0 {ota}",
+        f"xota xn xp outp outn {ports} ps psb pa pab {biases} pd vdd 0 {ota}",
     ]
     if first:
         # the trim array's own selection and code, so that the MDAC's reference gain can be read alone
@@ -278,9 +282,9 @@ def amplify_deck(simulator, stage, bias):
         "vhp outp hp dc 0.25", "lhp hp xp 1e6",
         "vhn outn hn dc 0.25", "lhn hn xn 1e6",
         "bav ocm 0 v = (v(outp) + v(outn))/2",
-        "lcm ocm hcm 1e6", "vhcm hcm xota.cmc dc -0.14",
+        "lcm ocm hcm 1e6", f"vhcm hcm {control} dc -0.14",
         nodeset(bias),
-        f".nodeset v(xota.cmc)={bias['vbp']:.5f} v(outp)=0.6 v(outn)=0.6 v(xp)=0.35 v(xn)=0.35",
+        f".nodeset v({control})={bias['vbp']:.5f} v(outp)=0.6 v(outn)=0.6 v(xp)=0.35 v(xn)=0.35",
         "",
         ".control",
         "op",
@@ -360,6 +364,7 @@ def transient_deck(simulator, stage, warmup, vbp):
     """
     vdd = simulator.vdd
     first = stage == "stage1"
+    control = "xota.cmc" if first else "cmc"
     inputs = [0.25] * warmup + [0.05, -0.05, 0.25]
     sampling = [(FIRST_EDGE + PERIOD * index, FIRST_EDGE + PERIOD * index + HIGH) for index in range(len(inputs))]
     amplify = [(rise + PERIOD / 2, fall + PERIOD / 2) for rise, fall in sampling]
@@ -401,7 +406,7 @@ def transient_deck(simulator, stage, warmup, vbp):
     else:
         lines += [
             "xmdac vinp vinn xp xn outp outn vrefp vrefn vcm vcmi ps psb pse pa pab 0 vdd pa pab 0 vdd vdd 0 backend_mdac",
-            "xota xn xp outp outn vcm ps psb pa pab vbp vbpc vbnc vbn pd vdd 0 backend_ota",
+            "xota xn xp outp outn vcm cmc cmc gp gp ps psb pa pab vbp vbpc vbnc vbn vbf pd vdd 0 backend_ota",
             "xwxp xp 0 cparasitic c=3f", "xwxn xn 0 cparasitic c=3f",
             "xwop outp 0 cparasitic c=10f", "xwon outn 0 cparasitic c=10f",
         ]
@@ -416,7 +421,7 @@ def transient_deck(simulator, stage, warmup, vbp):
         "xlh outp outn t5 t3 0 lh lhb vdd 0 comparator",
         "xll outp outn t3 t5 0 ll llb vdd 0 comparator",
         "",
-        f".ic v(xota.cmc)={vbp:.4f} v(xota.rcp)={vbp:.4f} v(xota.rcn)={vbp:.4f} v(xota.rop)=0.6 v(xota.ron)=0.6 "
+        f".ic v({control})={vbp:.4f} v(xota.rcp)={vbp:.4f} v(xota.rcn)={vbp:.4f} v(xota.rop)=0.6 v(xota.ron)=0.6 "
         "v(outp)=0.6 v(outn)=0.6",
         ".save v(outp) v(outn)",
         f".tran 1n {amplify[-1][1]:.5e} 0 1n",

@@ -1,4 +1,4 @@
-.subckt bias IBIAS PD VBP VBPC VBNC VBN VDD VSS
+.subckt bias IBIAS PD VBP VBPC VBNC VBN VBF VDD VSS
 
 * power-down inverter
 xpdp pdb PD VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -9,8 +9,8 @@ xpdn pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * l=22u moves 30 mV of headroom from the sinks to the cascodes for the lowest output level at ss
 * units of 25 um (5 fingers) at l=4u, 0.8 uA/um, copied by every OTA sink
 xrn IBIAS VBN VSS rppd w=0.5u l=22u b=0
-xn0c VBN IBIAS nref VSS sg13_lv_nmos w=7.5u l=1u ng=2
-xn0 nref VBN VSS VSS sg13_lv_nmos w=25u l=4u ng=5
+xn0c VBN IBIAS VBF VSS sg13_lv_nmos w=7.5u l=1u ng=2
+xn0 VBF VBN VSS VSS sg13_lv_nmos w=25u l=4u ng=5
 
 * pmos reference, 20 uA, cascoded like the OTA sources
 * units of 20 um (4 fingers) at l=0.5u, 1 uA/um, copied by every OTA tail and source

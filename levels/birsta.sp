@@ -6,16 +6,16 @@
 
 * timing, bias and thresholds
 xclk CLK PD P1 P1B P1E P1EB P2 P2B P2E P2EB CK1 CK2 VDD VSS clockgen
-xbias IBIAS PD VBP VBPC VBNC VBN VDD VSS bias
+xbias IBIAS PD VBP VBPC VBNC VBN VBF VDD VSS bias
 xlad VREFP VREFN PD T1 T2 T3 T4 T5 T6 T7 VDD VSS ladder
 
 * pipeline
 xs1 VINP VINN R1P R1N VREFP VREFN VCM VCMI T5 T3 P1 P1B P1E P2 P2B CK1 TEST F1 F0 TRIM0 TRIM1 TRIM2 TRIM3 VBP VBPC VBNC VBN PD D1H D1L VDD VSS stage1
-xs2 R1P R1N R2P R2N VREFP VREFN VCM VCMI T5 T3 P2 P2B P2E P1 P1B CK2 VBP VBPC VBNC VBN PD D2H D2L VDD VSS backend_stage
-xs3 R2P R2N R3P R3N VREFP VREFN VCM VCMI T5 T3 P1 P1B P1E P2 P2B CK1 VBP VBPC VBNC VBN PD D3H D3L VDD VSS backend_stage
-xs4 R3P R3N R4P R4N VREFP VREFN VCM VCMI T5 T3 P2 P2B P2E P1 P1B CK2 VBP VBPC VBNC VBN PD D4H D4L VDD VSS backend_stage
-xs5 R4P R4N R5P R5N VREFP VREFN VCM VCMI T5 T3 P1 P1B P1E P2 P2B CK1 VBP VBPC VBNC VBN PD D5H D5L VDD VSS backend_stage
-xs6 R5P R5N R6P R6N VREFP VREFN VCM VCMI T5 T3 P2 P2B P2E P1 P1B CK2 VBP VBPC VBNC VBN PD D6H D6L VDD VSS backend_stage
+xs2 R1P R1N R2P R2N VREFP VREFN VCM VCMI T5 T3 P2 P2B P2E P1 P1B CK2 VBP VBPC VBNC VBN VBF PD D2H D2L VDD VSS backend_stage
+xs3 R2P R2N R3P R3N VREFP VREFN VCM VCMI T5 T3 P1 P1B P1E P2 P2B CK1 VBP VBPC VBNC VBN VBF PD D3H D3L VDD VSS backend_stage
+xs4 R3P R3N R4P R4N VREFP VREFN VCM VCMI T5 T3 P2 P2B P2E P1 P1B CK2 VBP VBPC VBNC VBN VBF PD D4H D4L VDD VSS backend_stage
+xs5 R4P R4N R5P R5N VREFP VREFN VCM VCMI T5 T3 P1 P1B P1E P2 P2B CK1 VBP VBPC VBNC VBN VBF PD D5H D5L VDD VSS backend_stage
+xs6 R5P R5N R6P R6N VREFP VREFN VCM VCMI T5 T3 P2 P2B P2E P1 P1B CK2 VBP VBPC VBNC VBN VBF PD D6H D6L VDD VSS backend_stage
 xfl R6P R6N T2 T4 T6 CK1 FH FM FL VDD VSS flash
 
 * stage-6 load the size of a back-end MDAC, because the flash comparators alone leave its OTA ringing

@@ -86,12 +86,13 @@ def test_bias_nodes_from_a_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(
         ".subckt other A B\nxq A B VSS sg13_lv_nmos w=1u l=1u\n.ends\n"
-        ".subckt bias IBIAS PD VBP VBPC VBNC VBN VDD VSS\n"
+        ".subckt bias IBIAS PD VBP VBPC VBNC VBN VBF VDD VSS\n"
         "xpdp pdb PD VDD VDD sg13_lv_pmos w=1u l=0.13u\n"
         "xrn IBIAS VBN VSS rppd w=0.5u l=22u b=0\n"
-        "xn0 VBN IBIAS nref VSS sg13_lv_nmos w=7.5u l=1u ng=2\n"
+        "xn0c VBN IBIAS VBF VSS sg13_lv_nmos w=7.5u l=1u ng=2\n"
+        "xn1 nsnk VBN VSS VSS sg13_lv_nmos w=25u l=4u ng=5\n"
         ".ends bias\n")
-    assert characterise.bias_nodes(netlist) == ["xbias.pdb", "ibias", "vbn", "xbias.nref"]
+    assert characterise.bias_nodes(netlist) == ["xbias.pdb", "ibias", "vbn", "vbf", "xbias.nsnk"]
     netlist.write_text(".subckt other A B\n.ends\n")
     with pytest.raises(CharacterisationError):
         characterise.bias_nodes(netlist)
