@@ -138,11 +138,11 @@ set offset = "$&offset"
 
 * booster loop, heavy load, voltage then current injection
 alter @vtb[acmag] = 1
-ac dec 40 100k 10g
+ac dec 20 1meg 5g
 set vplot = $curplot
 alter @vtb[acmag] = 0
 alter @itb[acmag] = 1
-ac dec 40 100k 10g
+ac dec 20 1meg 5g
 alter @itb[acmag] = 0
 let tb = -1/(1-1/(2*({$vplot}.i(vtb)*v(boost)-{$vplot}.v(boost)*i(vtb))+{$vplot}.v(boost)+i(vtb)))
 let magb = abs(tb)
@@ -164,11 +164,11 @@ set t0b = "$&t0b"
 
 * booster loop, light load
 alter @vstb[acmag] = 1
-ac dec 40 100k 10g
+ac dec 20 1meg 5g
 set vplot = $curplot
 alter @vstb[acmag] = 0
 alter @istb[acmag] = 1
-ac dec 40 100k 10g
+ac dec 20 1meg 5g
 alter @istb[acmag] = 0
 let stb = -1/(1-1/(2*({$vplot}.i(vstb)*v(sboost)-{$vplot}.v(sboost)*i(vstb))+{$vplot}.v(sboost)+i(vstb)))
 let smagb = abs(stb)
@@ -189,14 +189,14 @@ let const.results[3] = sugf_b
 alter @vtp[acmag] = 1
 alter @vtn[acmag] = 1
 alter @vtn[acphase] = 180
-ac dec 40 100k 10g
+ac dec 20 1meg 5g
 set vplot = $curplot
 alter @vtp[acmag] = 0
 alter @vtn[acmag] = 0
 alter @itp[acmag] = 1
 alter @itn[acmag] = 1
 alter @itn[acphase] = 180
-ac dec 40 100k 10g
+ac dec 20 1meg 5g
 alter @itp[acmag] = 0
 alter @itn[acmag] = 0
 let tdm = -1/(1-1/(2*({$vplot}.i(vtp)*v(op)-{$vplot}.v(op)*i(vtp))+{$vplot}.v(op)+i(vtp)))
@@ -208,14 +208,14 @@ let const.results[4] = ugf_dm
 alter @vstp[acmag] = 1
 alter @vstn[acmag] = 1
 alter @vstn[acphase] = 180
-ac dec 40 100k 10g
+ac dec 20 1meg 5g
 set vplot = $curplot
 alter @vstp[acmag] = 0
 alter @vstn[acmag] = 0
 alter @istp[acmag] = 1
 alter @istn[acmag] = 1
 alter @istn[acphase] = 180
-ac dec 40 100k 10g
+ac dec 20 1meg 5g
 let stdm = -1/(1-1/(2*({$vplot}.i(vstp)*v(sop)-{$vplot}.v(sop)*i(vstp))+{$vplot}.v(sop)+i(vstp)))
 let smagdm = abs(stdm)
 meas ac sugf_dm when smagdm=1 fall=1
