@@ -6,9 +6,10 @@ xpdn pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * nmos reference, 20 uA from the pin
 * the resistor drop above the diode sets the cascode level, so sinks sit about 0.2 V above VSS at every corner
-* l=22u moves 30 mV of headroom from the sinks to the cascodes for the lowest output level at ss
 * units of 25 um (5 fingers) at l=4u, 0.8 uA/um, copied by every OTA sink
-xrn IBIAS VBN VSS rppd w=0.5u l=22u b=0
+* VBF, the sink node of the unit, is the level at which the back-end boosters hold their folding nodes
+* l=24u puts it 10 mV past the knee of the back-end sinks at ss; 22 um left them 11 mV inside it
+xrn IBIAS VBN VSS rppd w=0.5u l=24u b=0
 xn0c VBN IBIAS VBF VSS sg13_lv_nmos w=7.5u l=1u ng=2
 xn0 VBF VBN VSS VSS sg13_lv_nmos w=25u l=4u ng=5
 
