@@ -110,8 +110,7 @@ bsav socm 0 v = (v(sop) + v(son))/2
 lshcm socm shcm 1e6
 vshcm shcm scmc dc 0.14
 
-.nodeset v(vbn)=0.33 v(vbnc)=0.59 v(vbp)=0.74 v(vbpc)=0.49 v(cmc)=0.74 v(op)=0.6 v(on)=0.6 v(xp)=0.35 v(xn)=0.35
-.nodeset v(scmc)=0.74 v(sop)=0.6 v(son)=0.6 v(sxp)=0.35 v(sxn)=0.35
+* no nodesets: with them every operating point fell back to gmin stepping and took three times the time
 
 .control
 let results = vector(6)
