@@ -5,6 +5,11 @@ sub-adc comparator thresholds of stage 1, a back-end stage and the flash, each d
 * bisection steps, the first of 64 mV; fewer steps leave a coarser threshold
 .param steps=7
 .csparam steps={steps}
+* periods that the back-end and flash cases wait before the search, while the common mode of their OTA settles
+* without them the first decision of a search, taken at the nominal level, could go the wrong way, and the threshold
+* then read 1 mV past nominal: at ss_cold every sample read the upper back-end threshold as 126 or 128 mV
+.param warmup=3
+.csparam warmup={warmup}
 
 vdd vdd 0 {vdd}
 
@@ -60,6 +65,17 @@ blevel vd 0 v = v(level_old) + (v(level_new) - v(level_old)) * min(max((time * 1
 
 xladder vrefp vrefn pd t1 t2 t3 t4 t5 t6 t7 vdd 0 ladder
 
+* a stage pair at zero residue, 125 mV from both its thresholds
+.subckt pair_at_rest TH TL CK VCM VDD VSS
+rinp VCM inp 100
+rinn VCM inn 100
+xhigh inp inn TH TL CK qh qhb VDD VSS comparator
+xlow inp inn TL TH CK ql qlb VDD VSS comparator
+.ends pair_at_rest
+
+* reference-gate load of one comparator on its tap, with its wiring
+.param gate=20f
+
 * the three cases are simulated one after the other, because together they took
 * half as long again as the three apart
 .if (stage == 1)
@@ -86,12 +102,16 @@ xotan xn vcmi cap_cmim w=5.7u l=5.7u
 xwip vinp 0 cparasitic c=20f
 xwin vinn 0 cparasitic c=20f
 
-* reference gates of the comparators not in this case, estimated
-xtap2 t2 0 cparasitic c=20f
-xtap3 t3 0 cparasitic c=200f
-xtap4 t4 0 cparasitic c=40f
-xtap5 t5 0 cparasitic c=200f
-xtap6 t6 0 cparasitic c=20f
+* the stage-3 and stage-5 pairs latch on the same edge on the same taps
+xrest3 t5 t3 ck1 vcm vdd 0 pair_at_rest
+xrest5 t5 t3 ck1 vcm vdd 0 pair_at_rest
+
+* reference gates of the flash and of the stage-2, stage-4 and stage-6 pairs, estimated
+xtap2 t2 0 cparasitic c={2 * gate}
+xtap3 t3 0 cparasitic c={6 * gate}
+xtap4 t4 0 cparasitic c={2 * gate}
+xtap5 t5 0 cparasitic c={6 * gate}
+xtap6 t6 0 cparasitic c={2 * gate}
 
 .else
 
@@ -113,7 +133,7 @@ xwon outn 0 cparasitic c=10f
 * the op leaves the cmfb capacitors without a dc path, and the output common mode then settles by about
 * a quarter a period, so each cmfb node is held at op to VBP plus 20 mV through 1 MH, which carries no
 * current in the transient. The flash case then starts its output common mode 7 mV (ff), 20 mV (tt) and
-* 48 mV (ss_cold) from the steady state, which the first bisection steps are coarse enough to bear.
+* 48 mV (ss_cold) from the steady state, and the warm-up periods let it settle.
 vhold cmfb_start vbp 0.02
 lholdcmc xota.cmc cmfb_start 1e6
 lholdrcp xota.rcp vbp 1e6
@@ -138,12 +158,16 @@ xwup up 0 cparasitic c=3f
 xwmid mid 0 cparasitic c=3f
 xwdn dn 0 cparasitic c=3f
 
-* reference gates of the comparators not in this case, estimated
-xtap2 t2 0 cparasitic c=20f
-xtap3 t3 0 cparasitic c=200f
-xtap4 t4 0 cparasitic c=40f
-xtap5 t5 0 cparasitic c=200f
-xtap6 t6 0 cparasitic c=20f
+* two more stage pairs latch on the same edge on the same taps (stages 1 and 5 beside stage 3)
+xrest1 t5 t3 ck1 vcm vdd 0 pair_at_rest
+xrest2 t5 t3 ck1 vcm vdd 0 pair_at_rest
+
+* reference gates of the flash and of the other three stage pairs, estimated
+xtap2 t2 0 cparasitic c={2 * gate}
+xtap3 t3 0 cparasitic c={6 * gate}
+xtap4 t4 0 cparasitic c={2 * gate}
+xtap5 t5 0 cparasitic c={6 * gate}
+xtap6 t6 0 cparasitic c={2 * gate}
 
 .endif
 
@@ -163,8 +187,8 @@ xwq2 q2 0 cparasitic c=5f
 .save v(q2)
 
 * reference gates of the twelve stage comparators, estimated
-xtap3 t3 0 cparasitic c=240f
-xtap5 t5 0 cparasitic c=240f
+xtap3 t3 0 cparasitic c={12 * gate}
+xtap5 t5 0 cparasitic c={12 * gate}
 
 .endif
 
@@ -234,10 +258,14 @@ while stage le 3
   alter vold dc = $&old
   alter vnew dc = $&old
   alter vswitch dc = 0
-  let stop_time = (periods + 1) * period + t0
+  let warm = 0
+  if stage gt 1
+    let warm = warmup
+  end
+  let stop_time = (periods + 1 + warm) * period + t0
   let k = 0
   delete all
-  let tstop = t0 + 32n
+  let tstop = t0 + warm * period + 32n
   stop when time > $&tstop
   tran 5n $&stop_time
   while k le periods
@@ -273,7 +301,7 @@ while stage le 3
     let k = k + 1
     if k le periods
       delete all
-      let tstop = t0 + k * period + 32n
+      let tstop = t0 + (k + warm) * period + 32n
       stop when time > $&tstop
       resume
     end

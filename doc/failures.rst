@@ -226,3 +226,15 @@ Clock rows missed after the stage-1 input gates grew
 
 Settling bench stopped at ff after the clock drivers grew
    With buf_16 and inv_16 on p1, the settling bench at ff stopped at 55.7 ns with a time step too small at clk_inv in the clock generator, on trap with trtol 10, in a clean-clone CI run; every other bench that holds the clock generator ran. gear ran it but moved the tt figure from 0.183 to 0.065 mV, beyond the 0.1 mV that a solver setting may move it, and abstol 1e-10 with vntol 1e-5 still stopped. trtol 7 ran it (0.119 mV at ff) and moved the tt figure to 0.194 mV, so the settling deck sets trtol 7 for itself.
+
+Comparator thresholds without the comparators that latch with them
+   The comparator bench loaded the ladder taps with an estimate of the gate capacitance of the comparators outside its case, but the stage-3 and stage-5 pairs latch on the same edge as stage 1 on the same taps, and their kickback moves the taps while stage 1 decides. With both pairs simulated at zero residue, the stage-1 thresholds at tt without mismatch moved from +130 and -112 mV to +122 and -104 mV, and the back-end ones from +126 and -108 mV to +126 and -100 mV. The stage-1 and back-end cases now simulate the two other stage pairs that latch with them. The flash, which latches on the same edge on T2, T4 and T6, moved a stage-1 threshold by 2 mV, and the three other stage pairs moved the flash thresholds by at most 2 mV, one step of the search, while either doubled the CPU time of a run, so they stay estimated loads.
+
+Comparator offset set by its latch
+   Over 20 samples the stage-1 thresholds spread by 10 to 12 mV (sigma) at every corner against the planned 7 mV. A lone schematic comparator, with a 10 mV shift on the threshold of each device in turn and a 2 nm change of its length, showed why. The degenerated pairs gain only about 1 before the latch fires, so the latch NMOS of 2/0.13 um gave 8 of the 10.5 mV at ss_cold, the pairs about 4 mV and the 1 um wide degeneration resistors, whose width the kit spreads by 10 nm, 2 mV. Pairs of twice the area took about 1 mV off and kicked the taps and the stage outputs harder: 8/0.5 um pairs moved the flash thresholds out by 6 to 10 mV at tt and 4/1 um pairs by about 30 mV at every corner. The latch NMOS are now 4/0.26 um and the resistors 2 um wide at the same 1 kohm, which gives 7.2 mV at ss_cold, 8.1 mV at tt and 8.5 mV at ff in the same estimate and decides a 10 mV input in 0.89 ns at ss_cold.
+
+Offset of the drawn comparator
+   The extracted comparator alone read +135.1 and -115.5 mV at tt without mismatch, where the schematic reads +127.4 and -127.4 mV, and that offset of 10 mV was the largest systematic part of the stage-1 and back-end errors. Averaging the wiring capacitance of each mirrored pair of nets in the extracted netlist removed most of it, and the capacitances of outl and outr to VDD (0.42 fF apart) and to CK (0.09 fF) moved it most: 0.5 fF more on outl alone moves the threshold by 13 mV and on left by 16 mV. Both latch bands now put the tracks of outl and outr lowest, each pair of tracks in the opposite order to the other band, which leaves the extracted comparator within 1.1 mV of the schematic at tt and ss_cold.
+
+Back-end thresholds read as nominal
+   At ss_cold all 20 samples read the upper back-end threshold as +126 or +128 mV, and at the other corners some of them did, which hid the spread. The first decision of each search tests the nominal level while the output common mode of the back-end OTA is still settling from its start (48 mV off at ss_cold), and when that decision goes the wrong way every later one goes the other way and the search ends 1 mV past nominal. The back-end and flash cases now wait three periods before their search: two already gave +116 and -116 mV in place of +126 and -126 mV for sample 2 at ss_cold, and four gave the same within one 2 mV step. With three, the upper back-end threshold spreads over +98 to +128 mV at ss_cold (sigma 8 mV), and sample 11, whose upper flash threshold had read +251 mV at tt, ss and ff, reads +241 to +245 mV.

@@ -20,16 +20,19 @@ drawing.band([Tap("ptap1", "VSS")] + [Res(devices[name]) for name in ("xdinp", "
              order=["sinp", "srefn", "srefp", "sinn", "", "tail", "VSS"])
 
 # clocked tail and latch nmos
+# both latch bands put outl and outr lowest and each pair of tracks in the opposite order to the other band,
+# which balances the wiring of the two sides: 0.5 fF more on left or outl alone moves the threshold by 15 mV,
+# and the earlier stacking left an offset of 10 mV
 tail = parts(devices["xtail"], 2)
 drawing.band([Tap("ptap1", "VSS"), mos(devices["xnl"]), tail[0], mirrored(tail[1]), mirrored(mos(devices["xnr"])), Tap("ptap1", "VSS")],
-             order=["outl", "outr", "", "right", "left", "", "tail", "CK", "VSS"])
+             order=["outr", "outl", "", "left", "right", "", "tail", "CK", "VSS"])
 
 # latch pmos and resets
 drawing.band([Tap("ntap1", "VDD")]
              + [mos(devices[name]) for name in ("xrdl", "xrsl", "xpl")]
              + [mirrored(mos(devices[name])) for name in ("xpr", "xrsr", "xrdr")]
              + [Tap("ntap1", "VDD")],
-             well=True, order=["left", "right", "", "outr", "outl", "", "VDD", "CK"])
+             well=True, order=["outl", "outr", "", "right", "left", "", "VDD", "CK"])
 
 # output latch
 drawing.band([StdRow([
