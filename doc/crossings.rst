@@ -197,6 +197,8 @@ Run: ``make crossings`` at commit 8c2d483 on 2026-12-22, with the trim bench the
 
 The comparator figure is the worst of its three cases. Without mismatch the flash sets it at four crossings and the back end at ff_hot_lv (27 mV); with 20 samples stage 1 reads at most 47 mV, the back end 43 mV and the flash 45 mV at ff_hot_lv. The source degeneration of the comparator took the flash from 78.5 to 107.5 mV down to 19 to 27 mV at the crossings where it missed before.
 
+The comparator bench was run again at 949561c, with the stage pairs that latch on the same edge simulated beside stage 1 and the back end, three periods of warm-up before the back-end and flash searches, and the larger latch NMOS (``signoff sim crossings/crossings.toml comparator``, ``-j 2``). Without mismatch it read 21, 27, 19, 19 and 23 mV at ss_cold_hv, ff_hot_lv, ff_rc_wcs, ss_rc_bcs and sf_cold_hv, the back end setting the figure at ff_hot_lv. With 20 samples all 40 runs gave a figure: 41 mV at ff_hot_lv (back end; stage 1 27 mV, flash 35 mV) and 37 mV at ss_rc_bcs (flash; stage 1 25 mV, back end 35 mV). The largest mean + 4 sigma there (``scripts/threshold_spread.py``) is 62.6 mV, on the upper back-end threshold at ff_hot_lv.
+
 Misses
 ------
 
@@ -223,7 +225,7 @@ loop1 on the extracted stage-1 OTA gave no figure at any crossing: the measures 
 
 Trim samples 5 and 9 at ff_rc_wcs stopped on trap with a time step too small at 579.8 ns, as the stage-1 comparators latched. The trim bench now runs gear, which ran all ten samples there (``signoff sim crossings/crossings.toml trim --corner ff_rc_wcs`` on the bench as committed after 8c2d483, 0.108 % worst, and equal to trap's figures within 0.0001 % for the samples that ran on both).
 
-Comparator sample 5 at ss_rc_bcs stopped at 484 ns with a time step too small at pd, which voids the run and leaves the threshold row without a figure at that crossing. The other 19 read at most 49 mV. A run of the same deck with PD tied to its source without the 100 ohm ran samples 1 to 5 there, but with the dummy left out of the merged comparator, so on different mismatch draws, and the bench was not changed.
+Comparator sample 5 at ss_rc_bcs stopped at 484 ns with a time step too small at pd, which voids the run and leaves the threshold row without a figure at that crossing. The other 19 read at most 49 mV. A run of the same deck with PD tied to its source without the 100 ohm ran samples 1 to 5 there, but with the dummy left out of the merged comparator, so on different mismatch draws, and the bench was not changed. The rerun at 949561c ran all 20 samples there, also on different draws, because the comparator's devices changed, so the cause of that stop was not found.
 
 Skewed process
 --------------
