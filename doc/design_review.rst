@@ -167,6 +167,11 @@ The first transistor landing and the plan change that followed it (equal stage-1
      - blocks a user
      - Every make target that simulates the drawn cells depends on make extracted, which takes seconds.
      - make function in a fresh clone with an empty HOME
+   * - V13
+     - The comparator bench loaded the taps with passive gate load for the comparators outside its case, although the stage-3 and stage-5 pairs latch on the same edge as stage 1 on the same taps (stage-1 thresholds at tt +130 and -112 mV alone, +122 and -104 mV with them), and the threshold sigma was 10 to 12 mV against the planned 7 mV, so the flash read mean + 4 sigma of 67 mV at ss_cold.
+     - margin
+     - Each stage case simulates the two other pairs on its edge at zero residue. The latch NMOS are 4/0.26 um and the degeneration resistors 2 um wide (sigma 5 to 10 mV), the latch tracks of the drawn cell are balanced (its 10 mV offset is gone), and the back-end and flash searches start after three warm-up periods.
+     - threshold row, and scripts/threshold_spread.py on its run folders (mean + 4 sigma per case)
    * - V14
      - No transistor bench drove FORCE with TEST low, so a force multiplexer whose TEST input was lost would pass every row.
      - misses a fault unseen
