@@ -70,7 +70,7 @@ CROSSINGS_RUNS = nominal gain_samples trim_samples comparator_samples
 crossings: deps extracted
 	$(SIGNOFF) validate $(CROSSINGS_CONFIG)
 	mkdir -p build/crossings
-	-$(CROSSINGS_SIM) settling loop1 trim loop2 gain ota_gain_curve comparator clockgen startup --corner $(CROSSINGS) --samples 0 --out build/crossings/nominal > build/crossings/nominal.log 2>&1
+	-$(CROSSINGS_SIM) settling loop1 trim loop2 booster gain ota_gain_curve comparator clockgen startup --corner $(CROSSINGS) --samples 0 --out build/crossings/nominal > build/crossings/nominal.log 2>&1
 	-$(CROSSINGS_SIM) gain --corner $(CROSSINGS) --out build/crossings/gain_samples > build/crossings/gain_samples.log 2>&1
 	-$(CROSSINGS_SIM) trim --corner ss_cold_hv,ff_rc_wcs --out build/crossings/trim_samples > build/crossings/trim_samples.log 2>&1
 	-$(CROSSINGS_SIM) comparator --corner ff_hot_lv,ss_rc_bcs --out build/crossings/comparator_samples > build/crossings/comparator_samples.log 2>&1
