@@ -20,6 +20,8 @@ xcasnp OUTP CASP foldp VSS sg13_lv_nmos w=12u l=0.5u ng=2
 xcasnn OUTN gn foldn VSS sg13_lv_nmos w=12u l=0.5u ng=2
 
 * gain boosters, one a side, holding each folding node at VBF
+* BOOSTP and CASP, the positive booster's output and its cascode gate, are joined at the stage level,
+* so that a bench can break that loop
 * pmos input for the 0.2 V folding node; the reference half drains to VSS, because a mirror
 * load put a pole near 140 MHz into the booster loop
 * 4 uA tail and a 2 uA output branch, unity gain 66 to 127 MHz above the main loop's crossover
@@ -40,16 +42,23 @@ xblcn gn VBPC bln VDD sg13_lv_pmos w=1.7u l=0.5u
 xbln bln VBP VDD VDD sg13_lv_pmos w=1.7u l=0.5u
 
 * pmos cascodes, 40 uA each
-* l=1u takes the sources out of triode and quarters the gate charge that the highest output level,
-* where the cascode enters triode at ss, pushes into VBPC and that VBPC took 50 ns to give back
+* l=1u takes the sources out of triode and halves the gate area on VBPC. The cascode enters triode at the
+* highest output at ss, and with l=2u the charge it then put on VBPC took about 50 ns to return.
 xcaspp OUTP VBPC topp VDD sg13_lv_pmos w=80u l=1u ng=16
 xcaspn OUTN VBPC topn VDD sg13_lv_pmos w=80u l=1u ng=16
 
-* pmos sources on the cmfb node, two bias units each
-xsrcp topp CMC VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
-xsrcn topn CMC VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
+* pmos sources on the cmfb node, 1.75 bias units each
+* Out of triode they copy VBP more fully, and two units left the output common mode 10 mV high.
+xsrcp topp CMC VDD VDD sg13_lv_pmos w=35u l=0.5u ng=7
+xsrcn topn CMC VDD VDD sg13_lv_pmos w=35u l=0.5u ng=7
+
+* output load, 45 fF a side, which keeps the main loop's crossover below the boosters' unity gain
+xcop OUTP VSS cap_cmim w=5.5u l=5.5u
+xcon OUTN VSS cap_cmim w=5.5u l=5.5u
 
 * cmfb sense capacitors, 30 fF each
+* their plates and the refresh switches are on CMS, which the stage level joins to CMC, so that a bench
+* can break the common-mode loop
 xccp CMS OUTP cap_cmim w=4.4u l=4.4u
 xccn CMS OUTN cap_cmim w=4.4u l=4.4u
 
