@@ -24,7 +24,7 @@ xcasnn OUTN gn foldn VSS sg13_lv_nmos w=12u l=0.5u ng=2
 * so that a bench can break that loop
 * pmos input for the 0.2 V folding node; the reference half drains to VSS, because a mirror
 * load put a pole near 140 MHz into the booster loop
-* 4 uA tail and a 2 uA output branch, unity gain 66 to 127 MHz above the main loop's crossover
+* 4 uA tail and a 1.9 uA output branch, unity gain 68 to 133 MHz, above the main loop's crossover
 xbtp btp VBP VDD VDD sg13_lv_pmos w=4u l=0.5u
 xbip bap foldp btp btp sg13_lv_pmos w=1.5u l=0.25u
 xbrp VSS VBF btp btp sg13_lv_pmos w=1.5u l=0.25u
