@@ -110,7 +110,7 @@ bsav socm 0 v = (v(sop) + v(son))/2
 lshcm socm shcm 1e6
 vshcm shcm scmc dc 0.14
 
-* no nodesets: with them every operating point fell back to gmin stepping and took three times the time
+* no nodesets: each ac analysis solves the operating point again, which took up to five times as long with them
 
 .control
 let results = vector(6)
