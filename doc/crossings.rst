@@ -6,7 +6,7 @@ The corners of the lock tie the process to one end of the supply and temperature
 Configuration
 -------------
 
-``crossings/crossings.toml`` includes ``signoff/birsta.toml`` and adds the crossing corners. It lies outside ``signoff/``, so CI, which runs ``signoff run`` on every configuration in ``signoff/``, never picks it up, and it is used only with ``signoff sim``. ``make crossings`` runs ``make extracted`` and then every block bench at the five crossings below, writing to ``build/crossings/``. The drawn cells (stage1_ota, stage1_mdac, stage1_trim and comparator) are simulated from their extracted layouts with the fingers merged, every other cell from its schematic with estimated wire loads. loop1 gives no figure on the extracted stage-1 OTA (see Voided runs), so it also runs with ``--schematic``.
+``crossings/crossings.toml`` includes ``signoff/birsta.toml`` and adds the crossing corners. It lies outside ``signoff/``, so CI, which runs ``signoff run`` on every configuration in ``signoff/``, never picks it up, and it is used only with ``signoff sim``. ``make crossings`` runs ``make extracted`` and then every block bench at the five crossings below, writing to ``build/crossings/``. The drawn cells (stage1_ota, stage1_mdac, stage1_trim and comparator) are simulated from their extracted layouts with the fingers merged, every other cell from its schematic with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -55,11 +55,11 @@ Benches run without mismatch (``--samples 0``), except where a mismatch row's no
 Results
 -------
 
-Run: ``make crossings`` at commit 8c2d483 on 2026-12-22, with the trim bench then on trap and the comparator's layout dummy still in its merged extraction (the draws of the mismatch samples follow the device list, so they differ from later runs). The figures are the worst of the run at each crossing, nominal unless the row says samples. A figure in bold misses its row.
+Run: ``make crossings CROSSINGS_JOBS=6`` at commit ebda517 on 2026-12-23, with the gain-boosted back-end OTA, the stage-1 OTA with its CMS port and cascodes at half the bias density, the clock generator whose gaps are read at the transmission gates, and the comparator with its larger latch NMOS, drawn cells extracted. The figures are the worst of the run at each crossing, from the samples where the row says so and otherwise without mismatch (``nominal``). A figure in bold misses its row.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 12 13 13 13 13 14
+   :widths: 30 12 12 12 12 12 12
 
    * - Row (bench)
      - Limit
@@ -70,162 +70,142 @@ Run: ``make crossings`` at commit 8c2d483 on 2026-12-22, with the trim bench the
      - sf_cold_hv
    * - settling (settling), mV
      - at most 2
-     - 0.127
-     - 0.308
-     - 0.100
-     - 0.266
-     - 0.089
+     - 0.223
+     - 0.391
+     - 0.177
+     - 0.508
+     - 0.155
    * - stage1_residue (settling), %
      - -0.5 to 3.25
-     - 0.87
-     - 2.00
-     - 0.85
-     - **3.28**
-     - 1.00
-   * - ota1_pm_dm (loop1, schematic), deg
+     - 0.818
+     - 1.16
+     - 0.814
+     - 1.44
+     - 0.834
+   * - ota1_pm_dm (loop1), deg
      - at least 55
-     - 86.9
-     - 75.0
-     - 83.7
-     - 74.3
-     - 80.9
-   * - ota1_pm_cm (loop1, schematic), deg
+     - 82.3
+     - 78.5
+     - 81.4
+     - 77.9
+     - 79.9
+   * - ota1_pm_cm (loop1), deg
      - at least 55
-     - 108.1
-     - 112.9
-     - 106.8
-     - 109.5
-     - 109.8
-   * - trim_step (trim), nominal, %
+     - 107.8
+     - 112.5
+     - 107.4
+     - 115.8
+     - 110.9
+   * - trim_step (trim, 10 samples), %
      - at most 0.125
-     - 0.105
-     - 0.034
-     - 0.096
-     - 0.017
-     - 0.021
-   * - trim_step (trim), 10 samples, %
-     - at most 0.125
+     - 0.116
+     - 0.0343 nominal
      - 0.117
-     -
-     - 0.108 of 8 on trap, two runs void; 0.108 on gear, all 10
-     -
-     -
+     - 0.0254 nominal
+     - 0.0314 nominal
    * - ota2_pm_dm (loop2), deg
      - at least 55
-     - 71.3
-     - 65.3
-     - 70.9
-     - 64.9
-     - 68.2
+     - 80.0
+     - 65.5
+     - 79.9
+     - 61.6
+     - 76.6
    * - ota2_pm_cm (loop2), deg
      - at least 55
-     - 87.6
-     - 92.8
-     - 87.2
-     - 93.8
-     - 90.7
-   * - gain (gain), nominal, %
+     - 92.6
+     - 92.7
+     - 92.2
+     - 94.1
+     - 94.0
+   * - booster_pm (booster, three output levels), deg
+     - at least 60
+     - 67.7
+     - 60.0
+     - 68.8
+     - **56.8**
+     - 65.4
+   * - booster_ugf_ratio (booster, three output levels)
+     - at least 1
+     - 1.38
+     - 1.06
+     - 1.33
+     - **0.991**
+     - 1.22
+   * - gain (gain, 10 samples), %
      - at most 1
-     - 0.71
-     - **1.31**
-     - 0.72
-     - **1.66**
-     - 0.75
-   * - gain (gain), 10 samples, %
-     - at most 1
-     - 0.82
-     - **1.44**
-     - 0.83
-     - **1.81**
-     - 0.85
+     - 0.174
+     - 0.246
+     - 0.177
+     - 0.346
+     - 0.178
+   * - gain_settling (gain, 10 samples), %
+     - at most 0.15
+     - 0.0022
+     - 0.0759
+     - 0.0011
+     - 0.0502
+     - 0.00222
    * - backend_a0 (ota_gain_curve, stretch), dB
      - at least 55
-     - **51.9**
-     - **46.7**
-     - **52.1**
-     - **44.0**
-     - **51.9**
-   * - threshold (comparator), nominal, mV
+     - 72.9
+     - 63.2
+     - 73.6
+     - 61.4
+     - 72.6
+   * - threshold (comparator, 20 samples), mV
      - at most 70
-     - 27
-     - 27
-     - 19
-     - 21
-     - 27
-   * - threshold (comparator), 20 samples, mV
-     - at most 70
-     -
-     - 47
-     -
-     - 49 of 19, one run void
-     -
+     - 21 nominal
+     - 45
+     - 13 nominal
+     - 35
+     - 19 nominal
    * - clock_gap_min (clockgen), ns
      - at least 0.7
-     - 1.088
-     - 0.963
-     - 0.769
-     - 1.411
-     - 0.869
+     - 1.05
+     - 0.943
+     - 0.747
+     - 1.37
+     - 0.862
    * - clock_gap_max (clockgen), ns
      - at most 1.5
-     - 1.092
-     - 0.969
-     - 0.771
-     - 1.413
-     - 0.876
+     - 1.07
+     - 0.956
+     - 0.759
+     - 1.39
+     - 0.874
    * - clock_early_min (clockgen), ns
      - at least 0.3
-     - 0.418
-     - 0.445
-     - 0.327
-     - 0.591
-     - 0.376
+     - 0.399
+     - 0.427
+     - 0.315
+     - 0.57
+     - 0.348
    * - clock_early_max (clockgen), ns
      - at most 0.6
-     - 0.420
-     - 0.446
-     - 0.328
-     - 0.592
-     - 0.376
-   * - cmfb_startup (startup), periods from 0 V and from VDD
+     - 0.401
+     - 0.431
+     - 0.317
+     - 0.572
+     - 0.351
+   * - cmfb_startup (startup, both starts), periods
      - at most 15
-     - 12, 8
-     - **16**, 12
-     - 12, 7
-     - **16**, 13
-     - 14, 7
+     - 11
+     - 13
+     - 11
+     - 12
+     - 13
 
-The comparator figure is the worst of its three cases. Without mismatch the flash sets it at four crossings and the back end at ff_hot_lv (27 mV); with 20 samples stage 1 reads at most 47 mV, the back end 43 mV and the flash 45 mV at ff_hot_lv. The source degeneration of the comparator took the flash from 78.5 to 107.5 mV down to 19 to 27 mV at the crossings where it missed before.
-
-The comparator bench was run again at 949561c, with the stage pairs that latch on the same edge simulated beside stage 1 and the back end, three periods of warm-up before the back-end and flash searches, and the larger latch NMOS (``signoff sim crossings/crossings.toml comparator``, ``-j 2``). Without mismatch it read 21, 27, 19, 19 and 23 mV at ss_cold_hv, ff_hot_lv, ff_rc_wcs, ss_rc_bcs and sf_cold_hv, the back end setting the figure at ff_hot_lv. With 20 samples all 40 runs gave a figure: 41 mV at ff_hot_lv (back end; stage 1 27 mV, flash 35 mV) and 37 mV at ss_rc_bcs (flash; stage 1 25 mV, back end 35 mV). The largest mean + 4 sigma there (``scripts/threshold_spread.py``) is 62.6 mV, on the upper back-end threshold at ff_hot_lv.
+The comparator figure is the worst of its three cases, and the stage pairs that latch on the same edge are simulated beside stage 1 and the back end. With 20 samples the back end sets it at ff_hot_lv and the flash at ss_rc_bcs.
 
 Misses
 ------
 
-No block stopped working at a crossing. The rows below miss. None of them is a new row, and none of the cells concerned was changed here.
+No block stopped working at a crossing, and no run was void. Every row of the lock holds at all five crossings. Two project rows miss at ss_rc_bcs, where the back-end booster is slowest against the main loop:
 
-gain
-   1.44 % at ff_hot_lv and 1.81 % at ss_rc_bcs (worst of 10 samples), 1.31 % and 1.66 % without mismatch. The back-end OTA's gain at +/-0.175 V per side is 46.7 and 44.0 dB there (ota_gain_curve), against 51.9 to 52.1 dB at the cold crossings, so the miss follows the temperature and the low supply and not the process. It is the miss already listed at ss, and its fix lies in the back-end OTA.
+booster_pm and booster_ugf_ratio
+   56.8 deg (output at 0.85 V) and a ratio of 0.99 (output at 0.35 V) against 60 deg and 1. The bcs capacitors speed up the main loop (crossover 62 to 77 MHz) while the booster, loaded by MOS gates only, slows with the temperature and the low supply (68 to 80 MHz). ff_hot_lv, the other hot crossing at 1.14 V, holds both rows with 0.04 deg and 6 % to spare. Closing ss_rc_bcs needs a faster booster folding node and so more booster current, and two tries with more current lost margin or unity gain (``doc/attempts/gain_5.txt``). The gain row, which the boosters serve, reads at most 0.35 % there, and loop2 61.6 deg. Both cases stay listed in ``signoff/pending``.
 
-stage1_residue
-   3.28 % at ss_rc_bcs (ss transistors with bcs capacitors, 1.14 V, 85 C) against the trim range's 3.25 %, where the design before the bias-line restart read 3.09 %. The residue error is largest at the crossings with bcs capacitors at 85 C and 1.14 V. A residue error 0.03 % beyond the range leaves the trim at code 15 one step short, which the DNL budget of the stage-1 transitions does not carry.
-
-cmfb_startup
-   From a control node at 0 V the output common mode needs 16 periods at ff_hot_lv and at ss_rc_bcs, against 15 (the stage-1 OTA sets both, and its output settles 9 and 10 mV above VCM). Before the back-end CMFB dummies the worst crossing read 18 periods.
-
-backend_a0
-   The stretch row reads 44.0 to 52.1 dB at every crossing against 55 dB, as it does at the corners of the lock. It gates nothing.
-
-The clock generator holds every clock row at every crossing. Its smallest gap, 0.744 ns at the lock's ff corner, stays the smallest, and the early lead comes closest to its window at ss_rc_bcs, 0.592 ns against 0.6 ns.
-
-Voided runs
------------
-
-loop1 on the extracted stage-1 OTA gave no figure at any crossing: the measures ugf_cm and phu_cm found nothing, because signoff rewrites the deck's probe of a sense-capacitor plate inside the extracted cell into a node that does not exist. This is the tool row already in ``signoff/pending``, and the margins above come from the same bench with ``--schematic``.
-
-Trim samples 5 and 9 at ff_rc_wcs stopped on trap with a time step too small at 579.8 ns, as the stage-1 comparators latched. The trim bench now runs gear, which ran all ten samples there (``signoff sim crossings/crossings.toml trim --corner ff_rc_wcs`` on the bench as committed after 8c2d483, 0.108 % worst, and equal to trap's figures within 0.0001 % for the samples that ran on both).
-
-Comparator sample 5 at ss_rc_bcs stopped at 484 ns with a time step too small at pd, which voids the run and leaves the threshold row without a figure at that crossing. The other 19 read at most 49 mV. A run of the same deck with PD tied to its source without the 100 ohm ran samples 1 to 5 there, but with the dummy left out of the merged comparator, so on different mismatch draws, and the bench was not changed. The rerun at 949561c ran all 20 samples there, also on different draws, because the comparator's devices changed, so the cause of that stop was not found.
+The misses of the previous run are closed: gain (1.44 % at ff_hot_lv and 1.81 % at ss_rc_bcs) by the boosted back end, stage1_residue (3.28 % at ss_rc_bcs) by the stage-1 cascodes, which took its sinks and CMFB sources out of triode there (1.44 %, well inside the trim range with a step to spare), and cmfb_startup (16 periods) by the stage-1 refresh capacitors of twice the sense capacitors (13 periods at most). backend_a0, a stretch row, now reads 61.4 dB at worst. The clock generator's smallest gap is 0.747 ns at ff_rc_wcs and its largest lead 0.572 ns at ss_rc_bcs.
 
 Skewed process
 --------------
@@ -302,7 +282,7 @@ These runs used the same cells and configuration with ``signoff sim crossings/cr
 Run time
 --------
 
-Seconds of each run folder of the ``make crossings`` run at 8c2d483 (``scripts/cpu_table.py``), which are CPU-seconds while the cores are not oversubscribed. Other simulations shared the machine during the run, so the figures move with its load. The whole target took 1,905 s of wall time on two jobs, ``make extracted`` included.
+Seconds of each run folder of the ``make crossings`` run at 8388f3c (``scripts/cpu_table.py``), which are CPU-seconds while the cores are not oversubscribed. Three other simulation jobs shared the machine during the run, so the figures move with its load. The whole target took about 16 minutes of wall time on six jobs, ``make extracted`` included.
 
 .. list-table::
    :header-rows: 1
@@ -310,21 +290,18 @@ Seconds of each run folder of the ``make crossings`` run at 8c2d483 (``scripts/c
    * - Run
      - Runs
      - Seconds
-   * - nominal, nine benches at five crossings
-     - 50
-     - 1,072
-   * - loop1_schematic
-     - 5
-     - 66
+   * - nominal, ten benches at five crossings
+     - 65
+     - 1,558
    * - gain_samples
      - 50
-     - 290
+     - 350
    * - trim_samples
      - 20
-     - 780
+     - 729
    * - comparator_samples
      - 40
-     - 1,491
+     - 1,741
    * - total
-     - 165
-     - 3,699
+     - 175
+     - 4,378

@@ -152,6 +152,11 @@ The first transistor landing and the plan change that followed it (equal stage-1
      - misses the CI aim
      - Every bench has a line in the budget, and the CPU seconds of each bench are recorded in the README from the CI run.
      - README, simulation time
+   * - V1
+     - At ss the back-end OTA's NMOS cascode was in triode at an output of 0.354 V and its PMOS cascode at 0.852 V, the CMFB sources were in triode at every level, and A0 was 49.4 dB at mid-scale, so the gain error read 1.58 % against 1 %, which neither a larger feedback factor nor bias could close.
+     - misses a row
+     - One single-ended booster a side (PMOS-input folded cascode, 4 uA tail) holds each folding node at VBF, the sink node of the bias cell's NMOS unit brought out as a bias line, so it needs no common-mode loop of its own. The main NMOS cascodes shrank to 12/0.5 um, the PMOS cascodes to 80/1 um, the CMFB sources to 1.75 bias units, and 45 fF on each output keeps the main crossover below the boosters. The OTA has CMS like stage1_ota and a port pair that breaks one booster loop.
+     - gain row with 10 samples at every corner and at ff_hot_lv and ss_rc_bcs (doc/attempts/gain_5.txt), gain_settling, booster_pm and booster_ugf_ratio at three output levels, loop2 at both loads
    * - V2
      - loop1 probed a node inside a cap_cmim and altered its inner resistor. On the extraction the alter cut the sense capacitors off the control node and the probe hung on a new floating node, so the common-mode loop was measured open.
      - wrong figure
@@ -167,6 +172,11 @@ The first transistor landing and the plan change that followed it (equal stage-1
      - blocks a user
      - Every make target that simulates the drawn cells depends on make extracted, which takes seconds.
      - make function in a fresh clone with an empty HOME
+   * - V5
+     - The last crossings run missed gain at ff_hot_lv and ss_rc_bcs, stage1_residue at ss_rc_bcs (3.28 % against 3.25 %), cmfb_startup at two crossings (16 periods against 15) and voided one comparator sample.
+     - margin
+     - The boosted back end holds gain at every crossing. The stage-1 cascodes run at half the bias density, which took the sinks and CMFB sources out of triode at ss_rc_bcs (residue shortfall 1.44 %, a step to spare many times over), and refresh capacitors twice the sense capacitors start the CMFB within 13 periods. Every comparator sample ran. The booster rows miss at ss_rc_bcs (56.8 deg, ratio 0.99) and stay listed in signoff/pending.
+     - make crossings, recorded in doc/crossings.rst
    * - V13
      - The comparator bench loaded the taps with passive gate load for the comparators outside its case, although the stage-3 and stage-5 pairs latch on the same edge as stage 1 on the same taps (stage-1 thresholds at tt +130 and -112 mV alone, +122 and -104 mV with them), and the threshold sigma was 10 to 12 mV against the planned 7 mV, so the flash read mean + 4 sigma of 67 mV at ss_cold.
      - margin
