@@ -282,7 +282,7 @@ These runs used the same cells and configuration with ``signoff sim crossings/cr
 Run time
 --------
 
-Seconds of each run folder of the ``make crossings`` run at 8388f3c (``scripts/cpu_table.py``), which are CPU-seconds while the cores are not oversubscribed. Three other simulation jobs shared the machine during the run, so the figures move with its load. The whole target took about 16 minutes of wall time on six jobs, ``make extracted`` included.
+Seconds of each run folder of the ``make crossings`` run at ebda517 (``scripts/cpu_table.py``), which are CPU-seconds while the cores are not oversubscribed. Three other simulation jobs shared the machine during the run, so the figures move with its load. The whole target took about 16 minutes of wall time on six jobs, ``make extracted`` included.
 
 .. list-table::
    :header-rows: 1
