@@ -87,13 +87,13 @@ Each leaf block is one hand-written SPICE subcircuit in `cells/`. The levels in 
 | stage1_trim | binary array of 15 cap_cmim units of 1.15 um plus two on the other side's bus per side (code 0 at -0.5 %), common centroid in a ring of dummies, behind a 15.9 fF (p) and 15.1 fF (n) bridge sized on the extracted cell, its reference bus and code switches |
 | stage1_ota | folded-cascode OTA, PMOS input pair, sinks carrying the whole tail current, cascodes at half the current density of the bias cascodes, switched-capacitor CMFB with refresh capacitors twice the sense capacitors and the sense plates on a port of their own (CMS, joined to CMC in the stage), power-down |
 | backend_mdac | the back-end MDAC, Cs = Cf = 100 fF per side |
-| backend_ota | the stage-2 to stage-6 OTA, 80 uA tail and sinks |
-| comparator | StrongARM with input and reference pairs, NAND SR latch |
+| backend_ota | the stage-2 to stage-6 OTA, 80 uA tail and sinks, its NMOS cascodes gain-boosted by one single-ended booster a side that holds the folding node at VBF, the CMS port of stage1_ota, and a port pair (BOOSTP, CASP) that lets a bench break one booster loop |
+| comparator | StrongARM with input and reference pairs, 1 kohm source degeneration, NAND SR latch |
 | ladder | 8-segment rppd ladder with decoupled taps and power-down switches |
 | stage1_force | the force multiplexer of stage 1, from sg13g2 standard cells |
 | decision | thermometer decoding and reference-switch drivers from sg13g2 standard cells, in every stage |
 | clockgen | non-overlapping phases and their complements, each complement within 10 ps of its phase, early phases for the NMOS top-plate switches, from sg13g2 standard cells |
-| bias | mirrors of IBIAS and cascode biases, weak power-down clamps that leave VBN biased |
+| bias | mirrors of IBIAS and cascode biases, VBF (the sink node of its NMOS unit) for the back-end boosters, weak power-down clamps that leave VBN biased |
 
 `rtl/birsta_logic.sv` captures the decisions, aligns them, applies the overlap correction and drives RAWOUT. The transistor benches do not model the logic: they write the decision waveforms, and `birsta/decode.py` runs `birsta_logic` on them in Icarus, so the RTL decodes every transistor run. The production trim procedure, the staircase, DNL and spectrum measures are in the Python package `birsta/`.
 
@@ -107,12 +107,12 @@ Each drawn cell has a configuration of kind analog (`signoff/CELL.toml`, with th
 
 | Cell | Area | Own row, worst corner |
 |---|---|---|
-| stage1_ota | 121.4 x 245.5 um | open-loop gain 43.6 dB at ss (at least 40 dB) |
-| comparator | 28.0 x 62.6 um | decision time 0.93 ns at ss_cold (at most 1.5 ns) |
+| stage1_ota | 121.4 x 248.1 um | open-loop gain 46.3 dB at ss (at least 40 dB) |
+| comparator | 32.2 x 83.2 um | decision time 0.89 ns at ss_cold (at most 1.5 ns) |
 | stage1_mdac | 7,786 um2 | Cs/Cf ratio error 0.005 % (at most 0.25 %) |
 | stage1_trim | 9,206 um2 | trim unit error 2.3 % (at most 3 %) |
 
-The planted fault layout_tail_via leaves out one via of the OTA's tail and is caught by LVS of `signoff/stage1_ota.toml`. ota1_tail_ratio changes the OTA's SPICE file, so its build step remakes the layout and the extraction, and it is still caught by stage1_residue on the extraction.
+The planted fault layout_tail_via leaves out one via of the OTA's tail and is caught by LVS of `signoff/stage1_ota.toml`. ota1_tail_ratio changes the OTA's SPICE file, so its build step remakes the layout and the extraction, and it is still caught by stage1_residue on the extraction, now at ss only (5.2 %, settling bench at the four corners of the lock on the patched copy), because the wider stage-1 cascodes leave a quarter of the tail current enough headroom elsewhere.
 
 ## Logic
 
