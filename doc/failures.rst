@@ -247,3 +247,21 @@ Offset of the drawn comparator
 
 Back-end thresholds read as nominal
    At ss_cold all 20 samples read the upper back-end threshold as +126 or +128 mV, and at the other corners some of them did, which hid the spread. The first decision of each search tests the nominal level while the output common mode of the back-end OTA is still settling from its start (48 mV off at ss_cold), and when that decision goes the wrong way every later one goes the other way and the search ends 1 mV past nominal. The back-end and flash cases now wait three periods before their search: two already gave +116 and -116 mV in place of +126 and -126 mV for sample 2 at ss_cold, and four gave the same within one 2 mV step. With three, the upper back-end threshold spreads over +98 to +128 mV at ss_cold (sigma 8 mV), and sample 11, whose upper flash threshold had read +251 mV at tt, ss and ff, reads +241 to +245 mV.
+
+Booster mirror pole
+   A PMOS mirror load in the back-end booster put a pole near 140 MHz into its loop, which left 8 deg of margin at ss and pushed the main loop's crossover to 140 MHz. The reference half of the booster's input pair now drains to VSS, and the output branch has a cascoded current-source load.
+
+Booster loop read in common mode
+   Exciting VBF drove both boosters alike and read 10 deg more margin than a break at one cascode gate, because the main differential loop stays out of a common-mode response. The positive booster output and its cascode gate are ports of backend_ota (BOOSTP, CASP), joined at the stage level, and the booster bench breaks the loop there with a Tian probe.
+
+Slow tail through VBPC
+   With 80/2 um PMOS cascodes the back-end settling part reached 0.24 % at ss. At the top output the cascode was in triode, its 1.2 pF of gate moved VBPC by 10 mV for about 50 ns, and the CMFB sources, also in triode, followed. Cascodes of 80/1 um take the sources out of triode and leave at most 0.076 %.
+
+Booster offset
+   PMOS loads of 2 um gave 2.17 uA against sinks of 4.05 uA, and the boosters held the folding nodes 23 mV above VBF. Loads of 1.7 um leave 2 mV at ss and 12 mV at ff.
+
+Back-end output common mode 10 mV high
+   Out of triode, CMFB sources of two bias units copied VBP more fully and raised the back-end output common mode by 10 mV (20.4 mV at ff_hot_lv). The sources are now 1.75 units.
+
+Back-end sinks at the knee
+   The boosted folding node sat at VBF, 0.186 V at ss, 11 mV inside the sinks' knee. A bias resistor xrn of 24 um in place of 22 um lifts VBF by 17 mV.
