@@ -39,6 +39,9 @@ vib sib 0 {vdd}
 iib sib ibias 20u
 vpd spd 0 0
 rpd spd pd 100
+* 0.5 pF of pad on each control pin; without it three of 40 gear runs stopped at ss_cold with a time step
+* too small on pd or its inverse in the bias cell, whose only other load is a few gates
+xpadpd pd 0 cparasitic c=0.5p
 
 * phases from the bench with the clock generator's timing at tt, because a static step needs no more
 * and the generator's 150 gates would double the cost of the 40 runs of this bench
@@ -71,18 +74,25 @@ xwp2b p2b 0 cparasitic c=30f
 * with D1 at 0 every trim unit sits on VCM whatever the code, so one zero serves a group
 vtest stest 0 {vdd}
 rtest stest test 100
+xpadtest test 0 cparasitic c=0.5p
 vf1 sf1 0 {vdd}
 rf1 sf1 f1 100
+xpadf1 f1 0 cparasitic c=0.5p
 vf0 sf0 0 pwl(0n 0 357n 0 357.1n {vdd} 557n {vdd} 557.1n 0 607n 0 607.1n {vdd} 807n {vdd} 807.1n 0 857n 0 857.1n {vdd} 1057n {vdd} 1057.1n 0 1107n 0 1107.1n {vdd})
 rf0 sf0 f0 100
+xpadf0 f0 0 cparasitic c=0.5p
 vt0 st0 0 pwl(0n 0 407n 0 407.1n {vdd} 457n {vdd} 457.1n 0 507n 0 507.1n {vdd} 557n {vdd} 557.1n 0 657n 0 657.1n {vdd} 707n {vdd} 707.1n 0 757n 0 757.1n {vdd} 807n {vdd} 807.1n 0 907n 0 907.1n {vdd} 957n {vdd} 957.1n 0 1007n 0 1007.1n {vdd} 1057n {vdd} 1057.1n 0 1157n 0 1157.1n {vdd} 1207n {vdd} 1207.1n 0 1257n 0 1257.1n {vdd})
 rt0 st0 trim0 100
+xpadtrim0 trim0 0 cparasitic c=0.5p
 vt1 st1 0 pwl(0n 0 457n 0 457.1n {vdd} 557n {vdd} 557.1n 0 707n 0 707.1n {vdd} 807n {vdd} 807.1n 0 957n 0 957.1n {vdd} 1057n {vdd} 1057.1n 0 1207n 0 1207.1n {vdd})
 rt1 st1 trim1 100
+xpadtrim1 trim1 0 cparasitic c=0.5p
 vt2 st2 0 pwl(0n 0 557n 0 557.1n {vdd} 807n {vdd} 807.1n 0 1057n 0 1057.1n {vdd})
 rt2 st2 trim2 100
+xpadtrim2 trim2 0 cparasitic c=0.5p
 vt3 st3 0 pwl(0n 0 807n 0 807.1n {vdd})
 rt3 st3 trim3 100
+xpadtrim3 trim3 0 cparasitic c=0.5p
 
 * +0.1 V differential, so the residue is +0.2 V or -0.3 V
 vinp sinp 0 0.65

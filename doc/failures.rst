@@ -265,3 +265,6 @@ Back-end output common mode 10 mV high
 
 Back-end sinks at the knee
    The boosted folding node sat at VBF, 0.186 V at ss, 11 mV inside the sinks' knee. A bias resistor xrn of 24 um in place of 22 um lifts VBF by 17 mV.
+
+Trim runs stopped on the power-down pin
+   In the clean-clone CI run of 2da22af, trim samples 2, 4 and 8 at ss_cold stopped on gear with a time step too small at pd or at pdb in the bias cell (1.13, 0.93 and 0.18 us), nodes that hold still through the whole run and see only a few gates behind the bench's 100 ohm. The trim bench now gives each control pin 0.5 pF of pad capacitance. All eight first samples at ss_cold then ran, and the five that ran before moved by less than 0.0001 % (``signoff sim`` of the trim bench at ss_cold with eight samples, with and without the pads).
