@@ -127,11 +127,15 @@ def deck(plan, environment, trim_code, start=None):
         "",
         "* clock and control pins",
         f"vclk sclk 0 pulse(0 {vdd} {FIRST_EDGE} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})", "rclk sclk clk 50",
+        # 0.5 pF of pad on every pin that the bench drives; without it the dnl run at ss stopped at a clock edge
+        # with a time step too small in the clock generator's input inverter
+        "xpadclk clk 0 cparasitic c=0.5p",
     ]
     for name, points in pins.items():
-        lines += [f"v{name} s{name} 0 pwl({pwl(points)})", f"r{name} s{name} {name} 100"]
+        lines += [f"v{name} s{name} 0 pwl({pwl(points)})", f"r{name} s{name} {name} 100", f"xpad{name} {name} 0 cparasitic c=0.5p"]
     for bit, level in enumerate(bits):
-        lines += [f"vtrim{bit} strim{bit} 0 {vdd * level}", f"rtrim{bit} strim{bit} trim{bit} 100"]
+        lines += [f"vtrim{bit} strim{bit} 0 {vdd * level}", f"rtrim{bit} strim{bit} trim{bit} 100",
+                  f"xpadtrim{bit} trim{bit} 0 cparasitic c=0.5p"]
     if start is None:
         # the 1 Gohm node shunt lets this operating point converge at ff, where the outputs of every OTA sit
         # at a rail with their CMFB nodes floating; only the bias levels of this deck are used

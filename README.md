@@ -14,33 +14,36 @@ Birsta is an 8-bit, 20 MS/s pipelined ADC for the I or Q baseband of a zero-IF r
 
 ## Results
 
-The figures below come from the clean-clone CI run of b672589 (`.ci/run`, `signoff run` on every configuration in `signoff/`). stage1_ota, stage1_mdac, stage1_trim and comparator are drawn, and every bench that holds them simulates their extracted layouts (Magic's capacitance extraction with the parallel fingers merged, see Layout). Every other cell is schematic with estimated wire loads. "Extracted" below marks figures that rest on the drawn cells, and "model" those of the real-number model, whose parameters the same bench simulates at its corner. `doc/datasheet.rst` gives every figure at every corner.
+The figures below come from the clean-clone CI run of 2da22af (`.ci/run`, `signoff run` on every configuration in `signoff/`). stage1_ota, stage1_mdac, stage1_trim and comparator are drawn, and every bench that holds them simulates their extracted layouts (Magic's capacitance extraction with the parallel fingers merged, see Layout). Every other cell is schematic with estimated wire loads. "Extracted" below marks figures that rest on the drawn cells, and "model" those of the real-number model, whose parameters the same bench simulates at its corner. `doc/datasheet.rst` gives every figure at every corner.
 
 | Row | Limit | Worst figure | Where | Netlist | Bench |
 |---|---|---|---|---|---|
-| settling | 2 mV | 0.409 mV | ss | extracted | settling |
-| stage1_residue (project row) | -0.5 to 3.25 % | 0.90 to 1.86 % | every corner | extracted | settling |
-| ota1_pm_dm, ota1_pm_cm | 55 deg | no figure on the extraction (signoff/pending, tool); 74.3 and 106.8 deg on the schematic at the crossings | every corner | schematic | loop1 |
-| trim_step | 0.125 % | 0.101 % | ss, 10 samples | extracted | trim |
-| ota2_pm_dm, ota2_pm_cm | 55 deg | 68.1, 89.8 deg, worse of the heavy and light load | ff, ss_cold | schematic | loop2 |
-| gain | 1 % | 1.58 % at ss, missed; 0.97 % elsewhere | every corner, 10 samples | schematic | gain |
-| threshold | 70 mV | 43 mV at ss_cold (flash); stage 1 33 mV, back end 37 mV | every corner, 20 samples | extracted comparator | comparator |
+| settling | 2 mV | 0.575 mV | ss | extracted | settling |
+| stage1_residue (project row) | -0.5 to 3.25 % | 0.81 to 1.30 % | every corner | extracted | settling |
+| ota1_pm_dm, ota1_pm_cm | 55 deg | 79.7 and 110.5 deg | ff, tt | extracted | loop1 |
+| trim_step | 0.125 % | 0.109 %, 37 of 40 runs (3 void at ss_cold) | 10 samples | extracted | trim |
+| ota2_pm_dm, ota2_pm_cm | 55 deg | 75.4, 92.8 deg, worse of the heavy and light load | ss | schematic | loop2 |
+| gain | 1 % | 0.38 % | ss, 10 samples | schematic | gain |
+| gain_settling (project row) | 0.15 % | 0.066 % | ss, 10 samples | schematic | gain |
+| booster_pm, booster_ugf_ratio (project rows) | 60 deg, 1 | 64.0 deg and 1.13 | ss, output at 0.35 to 0.85 V | schematic | booster |
+| threshold | 70 mV | 43 mV at ss_cold (flash); stage 1 25 mV, back end 35 mV; mean + 4 sigma at most 38.3, 50.5 and 69.6 mV | every corner, 20 samples | extracted comparator | comparator |
 | tracking (project row) | 0.14 LSB | 0.128 LSB at ss_cold; 0.050 at ss | every corner | extracted | tracking |
-| function | 1.5 LSB | 0.540 LSB, trim code 7, SNDR of the 64 samples 49.5 dB | tt | extracted | function |
-| power | 6.2 mW | 1.88 mW | tt | extracted | function |
-| staircase | 1.5 LSB | 0.881 LSB at ss (trim codes 7 to 9) | every corner | extracted | staircase |
+| function | 1.5 LSB | 0.536 LSB, trim code 7, SNDR of the 64 samples 49.6 dB | tt | extracted | function |
+| power | 6.2 mW | 1.95 mW | tt | extracted | function |
+| force_leak (project row) | 0 | 0 codes | tt | extracted | function |
+| staircase | 1.5 LSB | 0.568 LSB at ss (trim code 7 at every corner) | every corner | extracted | staircase |
 | model_agreement | 1 LSB | 1 LSB | every corner | model against extracted | staircase |
-| wake | 1000 ns | 660 ns | tt, ss | extracted | staircase |
-| dnl | 0.6 LSB | 0.125 LSB at both transitions (1/8 LSB resolution) | ss | extracted | dnl |
-| sndr | 46 dB | 47.23 dB | ss_cold | model | spectrum |
-| sndr_untrimmed, sfdr (stretch) | 43 dB, 58 dB | 45.12 dB at ss; 53.93 dB at ss_cold, missed (third harmonic) | every corner | model | spectrum |
-| trim_model | 5 % | 7 % at ff, 6 % at ss_cold, 5.5 % at ss, missed; 4 % at tt | every corner | model | spectrum |
-| clock rows (project) | gap 0.7 to 1.5 ns, lead 0.3 to 0.6 ns | gap 0.733 to 1.463 ns, lead 0.330 to 0.584 ns | every corner | schematic | clockgen |
-| cmfb_startup (project) | 15 periods | 14 at ff from 0 V; 7 to 12 otherwise | ss_cold, ff | schematic | startup |
+| wake | 1000 ns | 460 ns | every corner | extracted | staircase |
+| dnl | 0.6 LSB | 0 LSB at -Vref/4 (1/8 LSB resolution), the +Vref/4 run void | ss | extracted | dnl |
+| sndr | 46 dB | 47.50 dB | ss_cold | model | spectrum |
+| sndr_untrimmed, sfdr (stretch) | 43 dB, 58 dB | 46.52 dB at ss_cold; 55.0 dB at ss_cold, missed | every corner | model | spectrum |
+| trim_model | 5 % | 12 % at tt, 9 % at ss, 8 % at ff, 5.5 % at ss_cold, missed | every corner | model | spectrum |
+| clock rows (project) | gap 0.7 to 1.5 ns, lead 0.3 to 0.6 ns | gap 0.726 to 1.436 ns, lead 0.319 to 0.564 ns, read at the transmission gates | every corner | schematic | clockgen |
+| cmfb_startup (project) | 15 periods | 13 at ff from 0 V; 8 to 10 otherwise | ss_cold, ff | schematic | startup |
 | logic_reset, logic_bench | 0 | 0 unknown outputs, 0 failed checks | | RTL, and RTL around the model | logic |
 | flow_setup, flow_hold, flow_route | 0 | 13.47 ns, 0.121 ns, 0 violations | slow, fast | routed logic | flow |
 
-Every planted fault was caught in the CI run: ota1_tail_ratio by stage1_residue (4.2 to 12.3 %), backend_cs_unit by sndr (33.3 to 33.7 dB), logic_overlap_carry by logic_bench (3,547 failed checks), and layout_tail_via by the LVS of `signoff/stage1_ota.toml`. The back-end OTA's open-loop gain against output level is plotted in `doc/img/backend_ota_gain.png`, and its stretch row (55 dB at +/-0.175 V per side) reads 46.4 dB at ss. The function bench gave the same figures (0.544 LSB, SNDR 49.69 dB, trim code 6) with a maximum time step of 1 ns and of 0.5 ns (`BIRSTA_TMAX=0.5e-9`), and the settling bench moved by less than 1 uV (`signoff sim` runs at tt before an earlier CI run, on the design before the bias-line restart).
+Every planted fault was caught in the CI run: ota1_tail_ratio by stage1_residue (5.02 % at ss, 2.44 to 3.22 % elsewhere), backend_cs_unit by sndr (32.8 to 33.0 dB), logic_overlap_carry by logic_bench (3,547 failed checks), and layout_tail_via by the LVS of `signoff/stage1_ota.toml`. The back-end OTA's open-loop gain against output level is plotted in `doc/img/backend_ota_gain.png`, and its stretch row (55 dB at +/-0.175 V per side) reads 61.4 dB at ss. `python3 scripts/threshold_spread.py SPEC_FOLDER` prints the mean, sigma, mean + 4 sigma and worst sample of every sub-ADC threshold from the comparator runs of a sign-off run. The function bench gave the same figures (0.544 LSB, SNDR 49.69 dB, trim code 6) with a maximum time step of 1 ns and of 0.5 ns (`BIRSTA_TMAX=0.5e-9`), and the settling bench moved by less than 1 uV (`signoff sim` runs at tt before an earlier CI run, on the design before the bias-line restart).
 
 ## Getting started
 
