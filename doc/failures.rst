@@ -268,3 +268,6 @@ Back-end sinks at the knee
 
 Trim runs stopped on the power-down pin
    In the clean-clone CI run of 2da22af, trim samples 2, 4 and 8 at ss_cold stopped on gear with a time step too small at pd or at pdb in the bias cell (1.13, 0.93 and 0.18 us), nodes that hold still through the whole run and see only a few gates behind the bench's 100 ohm. The trim bench now gives each control pin 0.5 pF of pad capacitance. All eight first samples at ss_cold then ran, and the five that ran before moved by less than 0.0001 % (``signoff sim`` of the trim bench at ss_cold with eight samples, with and without the pads).
+
+Dnl run stopped at a clock edge
+   In the clean-clone CI run of 2da22af the dnl run at ss for the +Vref/4 transition stopped at 4.43 us, on a falling CLK edge, with a time step too small at the clock generator's input inverter. The converter benches now give every pin that they drive 0.5 pF of pad capacitance. The same run then finished at both transitions with the same trim code, transitions and DNL as the run at -Vref/4 had given, at 981 to 988 Newton iterations a period (``signoff sim`` of the dnl bench at ss). A deck-local trtol of 7 also ran both, at 991 to 997.
