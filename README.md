@@ -21,7 +21,7 @@ The figures below come from the clean-clone CI run of 2da22af (`.ci/run`, `signo
 | settling | 2 mV | 0.575 mV | ss | extracted | settling |
 | stage1_residue (project row) | -0.5 to 3.25 % | 0.81 to 1.30 % | every corner | extracted | settling |
 | ota1_pm_dm, ota1_pm_cm | 55 deg | 79.7 and 110.5 deg | ff, tt | extracted | loop1 |
-| trim_step | 0.125 % | 0.109 %, 37 of 40 runs (3 void at ss_cold) | 10 samples | extracted | trim |
+| trim_step | 0.125 % | 0.108 % at ss, 37 of 40 runs (3 void at ss_cold) | 10 samples | extracted | trim |
 | ota2_pm_dm, ota2_pm_cm | 55 deg | 75.4, 92.8 deg, worse of the heavy and light load | ss | schematic | loop2 |
 | gain | 1 % | 0.38 % | ss, 10 samples | schematic | gain |
 | gain_settling (project row) | 0.15 % | 0.066 % | ss, 10 samples | schematic | gain |
@@ -31,7 +31,7 @@ The figures below come from the clean-clone CI run of 2da22af (`.ci/run`, `signo
 | function | 1.5 LSB | 0.536 LSB, trim code 7, SNDR of the 64 samples 49.6 dB | tt | extracted | function |
 | power | 6.2 mW | 1.95 mW | tt | extracted | function |
 | force_leak (project row) | 0 | 0 codes | tt | extracted | function |
-| staircase | 1.5 LSB | 0.568 LSB at ss (trim code 7 at every corner) | every corner | extracted | staircase |
+| staircase | 1.5 LSB | 0.568 LSB at ss (trim codes 6 and 7) | every corner | extracted | staircase |
 | model_agreement | 1 LSB | 1 LSB | every corner | model against extracted | staircase |
 | wake | 1000 ns | 460 ns | every corner | extracted | staircase |
 | dnl | 0.6 LSB | 0 LSB at -Vref/4 (1/8 LSB resolution), the +Vref/4 run void | ss | extracted | dnl |
