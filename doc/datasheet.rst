@@ -86,7 +86,7 @@ Pins
 Timing
 ------
 
-The clock generator derives two non-overlapping phases from CLK. P1 is the high phase of CLK and P2 the low phase, each shortened by a non-overlap gap of 0.7 to 1.5 ns. The early phases P1E and P2E fall 0.3 to 0.6 ns before P1 and P2 and open the top-plate switches, so every sample is taken at the early edge and the charge of the bottom-plate switches cannot reach it. The comparator clocks CK1 and CK2 rise as P1 and P2 fall, so the comparators latch after the sample is held.
+The clock generator derives two non-overlapping phases from CLK. P1 is the high phase of CLK and P2 the low phase, each shortened by a non-overlap gap of 0.7 to 1.5 ns. Each transmission gate conducts while either half of it does, so the gap is counted from the later of a phase and its complement turning off to the earlier of the other pair turning on, and each complement crosses within 10 ps of its phase. The early phases P1E and P2E fall 0.3 to 0.6 ns before P1 and P2 and open the top-plate switches, so every sample is taken at the early edge and the charge of the bottom-plate switches cannot reach it. The comparator clocks CK1 and CK2 rise as P1 and P2 fall, so the comparators latch after the sample is held.
 
 .. list-table::
    :header-rows: 1
