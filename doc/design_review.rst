@@ -188,4 +188,6 @@ The first transistor landing and the plan change that followed it (equal stage-1
      - The function bench converts two inputs inside D1 = 0 unforced and then forced the far way with TEST low (FORCE 01 at +99.6 mV, 11 at -99.6 mV), where a leak takes the residue 0.2 V past the back end's range, and counts the codes that differ.
      - force_leak row at tt; a copy with the AND gate's TEST input tied to its other input read 2 (codes 153 to 127 and 102 to 128)
 
-Each fix has run in the clean-clone CI run of this landing (b672589). threshold (L3), cmfb_startup (L4) and wake are met there since the comparator's source degeneration, the half-size dummies on the back-end CMFB node and the restart of the bias lines. gain (L5, 1.58 % at ss) is still missed and stands in signoff/pending with four recorded attempts. The run took about 10,320 CPU-seconds and 1,580 s on eight cores with the model, the spectrum, the logic bench, the flow and all four faults, inside the budget of P3 and P4, although the same work read about 11,830 CPU-seconds on a busier host; the whole-converter transient costs 7.2 to 7.7 s a period on a loaded machine against the 6 s planned on an idle core.
+Each fix of the L and P cases has run in the clean-clone CI run of b672589. threshold (L3), cmfb_startup (L4) and wake were met there since the comparator's source degeneration, the half-size dummies on the back-end CMFB node and the restart of the bias lines.
+
+The V cases come from a review of the landing of 83a4f1a, which read its netlists, decks, layout scripts and run folders. Their fixes ran in the clean-clone CI run named in the README, where gain (V1), ota1_pm_dm and ota1_pm_cm on the extraction (V2), the clock rows read at the gates (V3), threshold with the edge-mate pairs (V13) and force_leak (V14) are met at every corner that they run at, and in ``make crossings`` (V5). The booster rows miss at the crossing ss_rc_bcs and stand in ``signoff/pending``.
