@@ -182,82 +182,109 @@ Each row below is one figure of the specification or of the project, with its li
 
        Stage-1 residue error 22 ns into the amplify phase, full-scale step
      - at most 2 mV
-     - 0.194
-     - 0.409
-     - 0.202
-     - 0.119
+     - 0.253
+     - 0.575
+     - 0.343
+     - 0.125
      - extracted, settling
    * - stage1_residue
 
        Stage-1 residue shortfall before trim, signed
      - -0.5 to 3.25 %
-     - 1.11
-     - 1.86
-     - 1.01
+     - 0.91
+     - 1.30
      - 0.90
+     - 0.81
      - extracted, settling
    * - ota1_pm_dm
 
        Stage-1 OTA differential-loop phase margin
      - at least 55 deg
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - extracted, loop1 (the extracted OTA gives no figure, a tool item in signoff/pending)
+     - 80.8
+     - 81.7
+     - 82.1
+     - 79.7
+     - extracted, loop1
    * - ota1_pm_cm
 
        Stage-1 OTA common-mode-loop phase margin
      - at least 55 deg
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - extracted, loop1 (as above)
+     - 110.5
+     - 112.3
+     - 112.7
+     - 110.6
+     - extracted, loop1
    * - trim_step
 
        Worst departure of a trim code from its ideal step, 10 samples
      - at most 0.125 %
-     - 0.073
-     - 0.101
-     - 0.099
-     - 0.026
+     - 0.081
+     - 0.108
+     - 0.097
+     - 0.042
      - extracted, trim
    * - ota2_pm_dm
 
        Back-end OTA differential-loop phase margin, heavy and light load
      - at least 55 deg
-     - 69.2
-     - 69.8
-     - 71.7
-     - 68.0
+     - 77.6
+     - 75.4
+     - 80.1
+     - 77.4
      - schematic, loop2
    * - ota2_pm_cm
 
        Back-end OTA common-mode-loop phase margin, heavy and light load
      - at least 55 deg
-     - 90.3
-     - 90.5
-     - 89.8
-     - 90.3
+     - 93.2
+     - 92.8
+     - 94.8
+     - 93.9
      - schematic, loop2
+   * - booster_pm
+
+       Back-end booster loop phase margin, output at 0.35, 0.6 and 0.85 V
+     - at least 60 deg
+     - 66.8
+     - 63.9
+     - 68.4
+     - 67.7
+     - schematic, booster
+   * - booster_ugf_ratio
+
+       Booster unity gain over the main loop's crossover, output at 0.35, 0.6 and 0.85 V
+     - at least 1
+     - 1.222
+     - 1.130
+     - 1.367
+     - 1.227
+     - schematic, booster
    * - gain
 
        Interstage gain error of stages 2 to 6, 10 samples
      - at most 1 %
-     - 0.94
-     - **1.57** (missed)
-     - 0.97
-     - 0.84
+     - 0.20
+     - 0.38
+     - 0.28
+     - 0.18
+     - schematic, gain
+   * - gain_settling
+
+       Settling part of the interstage gain error, 10 samples
+     - at most 0.15 %
+     - 0.006
+     - 0.066
+     - 0.035
+     - 0.001
      - schematic, gain
    * - threshold
 
        Sub-ADC threshold error, every sub-ADC, 20 samples
      - at most 70 mV
-     - 35 (stage 1 31, back end 35, flash 35)
-     - 37 (33, 37, 37)
-     - 43 (25, 23, 43)
-     - 35 (31, 35, 35)
+     - 39 (stage 1 23, back end 33, flash 39)
+     - 39 (stage 1 23, back end 31, flash 39)
+     - 43 (stage 1 25, back end 21, flash 43)
+     - 39 (stage 1 23, back end 35, flash 39)
      - extracted comparator, comparator
    * - tracking
 
@@ -272,37 +299,37 @@ Each row below is one figure of the specification or of the project, with its li
 
        Non-overlap gap, shortest
      - at least 0.7 ns
-     - 1.015
-     - 1.427
-     - 1.327
-     - 0.733
+     - 1.000
+     - 1.413
+     - 1.313
+     - 0.726
      - schematic, clockgen
    * - clock_gap_max
 
        Non-overlap gap, longest
      - at most 1.5 ns
-     - 1.035
-     - 1.463
-     - 1.361
-     - 0.752
+     - 1.019
+     - 1.436
+     - 1.339
+     - 0.738
      - schematic, clockgen
    * - clock_early_min
 
        Early-phase lead, shortest
      - at least 0.3 ns
-     - 0.431
-     - 0.573
-     - 0.502
-     - 0.330
+     - 0.419
+     - 0.559
+     - 0.486
+     - 0.319
      - schematic, clockgen
    * - clock_early_max
 
        Early-phase lead, longest
      - at most 0.6 ns
-     - 0.433
-     - 0.584
-     - 0.510
-     - 0.331
+     - 0.421
+     - 0.564
+     - 0.489
+     - 0.320
      - schematic, clockgen
    * - cmfb_startup
 
@@ -310,14 +337,14 @@ Each row below is one figure of the specification or of the project, with its li
      - at most 15 periods
      - not run
      - not run
-     - 12 from 0 V, 8 from VDD
-     - 14 from 0 V, 7 from VDD
+     - 10 (10 from 0 V, 8 from VDD)
+     - 13 (13 from 0 V, 8 from VDD)
      - schematic, startup
    * - function
 
        Worst code error from a fitted -1 dBFS sine, trimmed
      - at most 1.5 LSB
-     - 0.540 (trim code 7, SNDR of the 64 samples 49.5 dB)
+     - 0.536 (trim code 7, SNDR of the 64 samples 49.6 dB)
      - not run
      - not run
      - not run
@@ -326,7 +353,16 @@ Each row below is one figure of the specification or of the project, with its li
 
        From every supply, reference and bias pin at 20 MS/s
      - at most 6.2 mW
-     - 1.88
+     - 1.949
+     - not run
+     - not run
+     - not run
+     - extracted, function
+   * - force_leak
+
+       Codes that move with TEST low and FORCE at 11 and 01, inputs inside D1 = 0
+     - at most 0
+     - 0
      - not run
      - not run
      - not run
@@ -335,26 +371,26 @@ Each row below is one figure of the specification or of the project, with its li
 
        Worst code error of 32 levels from the best-fit line, trimmed
      - at most 1.5 LSB
-     - 0.581 (code 7)
-     - 0.881 (code 9)
-     - 0.585 (code 7)
-     - 0.517 (code 7)
+     - 0.534 (code 7)
+     - 0.568 (code 7)
+     - 0.493 (code 6)
+     - 0.517 (code 6)
      - extracted, staircase
    * - wake
 
        From the release of PD until every code is settled
      - at most 1000 ns
-     - 660
-     - 660
-     - 610
-     - 610
+     - 460.0
+     - 460.0
+     - 460.0
+     - 460.0
      - extracted, staircase
    * - dnl
 
        Worst DNL at both stage-1 transitions, 1/8-LSB DC sweep, trimmed
      - at most 0.6 LSB
      - not run
-     - 0.125 at both transitions (code 9)
+     - 0.000 (0.000 at -Vref/4, 0.000 at +Vref/4, code 7)
      - not run
      - not run
      - extracted, dnl
@@ -371,49 +407,49 @@ Each row below is one figure of the specification or of the project, with its li
 
        SNDR near fs/10 at -1 dBFS, 1024-point coherent FFT, trimmed
      - at least 46 dB
+     - 48.41
+     - 48.30
+     - 47.50
      - 48.28
-     - 47.72
-     - 47.23
-     - 48.38
      - model, spectrum
    * - trim_model
 
        Share of 200 stage-1 step errors that the trim leaves more than one step from ideal
      - at most 5 %
-     - 4.0
+     - **12.0** (missed)
+     - **9.0** (missed)
      - **5.5** (missed)
-     - **6.0** (missed)
-     - **7.0** (missed)
+     - **8.0** (missed)
      - model, spectrum
    * - sndr_untrimmed
 
        SNDR before trim (stretch)
      - at least 43 dB
-     - 46.50
-     - 45.12
-     - 45.78
+     - 47.03
      - 46.92
+     - 46.52
+     - 47.37
      - model, spectrum
    * - sfdr
 
        SFDR after trim (stretch)
      - at least 58 dB
-     - 65.60
-     - 58.84
-     - **53.93** (missed)
-     - 66.39
+     - 65.11
+     - 65.36
+     - **55.00** (missed)
+     - 65.32
      - model, spectrum
    * - backend_a0
 
        Back-end OTA open-loop gain at +/-0.175 V per side (stretch)
      - at least 55 dB
-     - **50.7**
-     - **46.4**
-     - **50.7**
-     - **52.2**
+     - 70.2
+     - 61.4
+     - 66.7
+     - 73.0
      - schematic, ota_gain_curve
 
-The figures come from the clean-clone CI run of b672589 on 2026-12-22 (``.ci/run``), in which ``signoff run`` judged every row of signoff/birsta.toml at every corner.
+The figures come from the clean-clone CI run of e60e8e8 on 2026-12-23 (``.ci/run``), in which ``signoff run`` judged every row of signoff/birsta.toml at every corner.
 
 Logic
 -----
@@ -515,19 +551,19 @@ Plots
 
 .. figure:: img/datasheet_staircase.png
 
-   The 32-level staircase at ss with its best-fit line, and the error of each level in LSB, for the transistors (extracted) and for the model at the same trim code (staircase bench, the CI run of b672589).
+   The 32-level staircase at ss with its best-fit line, and the error of each level in LSB, for the transistors (extracted) and for the model at the same trim code (staircase bench, the CI run of e60e8e8).
 
 .. figure:: img/datasheet_dnl.png
 
-   DOUT against input and the DNL of each whole code at both stage-1 transitions at ss, from the 1/8-LSB DC sweep (dnl bench, extracted, the CI run of b672589). The dotted line marks the D1 change, and the codes next to it, which the dnl row judges, are drawn in orange.
+   DOUT against input and the DNL of each whole code at both stage-1 transitions at ss, from the 1/8-LSB DC sweep (dnl bench, extracted, the CI run of e60e8e8). The dotted line marks the D1 change, and the codes next to it, which the dnl row judges, are drawn in orange.
 
 .. figure:: img/datasheet_spectrum.png
 
-   Spectrum of the model at its worst corner, the one with the lowest SNDR, for a -1 dBFS sine of 103 cycles in 1024 samples at 20 MS/s, after trim (spectrum bench, model, the CI run of b672589).
+   Spectrum of the model at its worst corner, the one with the lowest SNDR, for a -1 dBFS sine of 103 cycles in 1024 samples at 20 MS/s, after trim (spectrum bench, model, the CI run of e60e8e8).
 
 .. figure:: img/backend_ota_gain.png
 
-   Open-loop gain of the back-end OTA against output level per side, one curve a corner (ota_gain_curve bench, schematic, the CI run of b672589). The dotted lines mark +/-0.175 V and the dashed line the 55 dB of the backend_a0 stretch row.
+   Open-loop gain of the back-end OTA against output level per side, one curve a corner (ota_gain_curve bench, schematic, the CI run of e60e8e8). The dotted lines mark +/-0.175 V and the dashed line the 55 dB of the backend_a0 stretch row.
 
 .. figure:: img/stage1_ota_layout.png
 

@@ -14,14 +14,14 @@ Birsta is an 8-bit, 20 MS/s pipelined ADC for the I or Q baseband of a zero-IF r
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2da22af (`.ci/run`, `signoff run` on every configuration in `signoff/`). stage1_ota, stage1_mdac, stage1_trim and comparator are drawn, and every bench that holds them simulates their extracted layouts (Magic's capacitance extraction with the parallel fingers merged, see Layout). Every other cell is schematic with estimated wire loads. "Extracted" below marks figures that rest on the drawn cells, and "model" those of the real-number model, whose parameters the same bench simulates at its corner. `doc/datasheet.rst` gives every figure at every corner.
+The figures below come from the clean-clone CI run of e60e8e8 (`.ci/run`, `signoff run` on every configuration in `signoff/`). stage1_ota, stage1_mdac, stage1_trim and comparator are drawn, and every bench that holds them simulates their extracted layouts (Magic's capacitance extraction with the parallel fingers merged, see Layout). Every other cell is schematic with estimated wire loads. "Extracted" below marks figures that rest on the drawn cells, and "model" those of the real-number model, whose parameters the same bench simulates at its corner. `doc/datasheet.rst` gives every figure at every corner.
 
 | Row | Limit | Worst figure | Where | Netlist | Bench |
 |---|---|---|---|---|---|
 | settling | 2 mV | 0.575 mV | ss | extracted | settling |
 | stage1_residue (project row) | -0.5 to 3.25 % | 0.81 to 1.30 % | every corner | extracted | settling |
 | ota1_pm_dm, ota1_pm_cm | 55 deg | 79.7 and 110.5 deg | ff, tt | extracted | loop1 |
-| trim_step | 0.125 % | 0.108 % at ss, 37 of 40 runs (3 void at ss_cold) | 10 samples | extracted | trim |
+| trim_step | 0.125 % | 0.108 % at ss | 10 samples | extracted | trim |
 | ota2_pm_dm, ota2_pm_cm | 55 deg | 75.4, 92.8 deg, worse of the heavy and light load | ss | schematic | loop2 |
 | gain | 1 % | 0.38 % | ss, 10 samples | schematic | gain |
 | gain_settling (project row) | 0.15 % | 0.066 % | ss, 10 samples | schematic | gain |
@@ -34,7 +34,7 @@ The figures below come from the clean-clone CI run of 2da22af (`.ci/run`, `signo
 | staircase | 1.5 LSB | 0.568 LSB at ss (trim codes 6 and 7) | every corner | extracted | staircase |
 | model_agreement | 1 LSB | 1 LSB | every corner | model against extracted | staircase |
 | wake | 1000 ns | 460 ns | every corner | extracted | staircase |
-| dnl | 0.6 LSB | 0 LSB at -Vref/4 (1/8 LSB resolution), the +Vref/4 run void | ss | extracted | dnl |
+| dnl | 0.6 LSB | 0 LSB at both transitions (1/8 LSB resolution, trim code 7) | ss | extracted | dnl |
 | sndr | 46 dB | 47.50 dB | ss_cold | model | spectrum |
 | sndr_untrimmed, sfdr (stretch) | 43 dB, 58 dB | 46.52 dB at ss_cold; 55.0 dB at ss_cold, missed | every corner | model | spectrum |
 | trim_model | 5 % | 12 % at tt, 9 % at ss, 8 % at ff, 5.5 % at ss_cold, missed | every corner | model | spectrum |
@@ -43,7 +43,7 @@ The figures below come from the clean-clone CI run of 2da22af (`.ci/run`, `signo
 | logic_reset, logic_bench | 0 | 0 unknown outputs, 0 failed checks | | RTL, and RTL around the model | logic |
 | flow_setup, flow_hold, flow_route | 0 | 13.47 ns, 0.121 ns, 0 violations | slow, fast | routed logic | flow |
 
-Every planted fault was caught in the CI run: ota1_tail_ratio by stage1_residue (5.02 % at ss, 2.44 to 3.22 % elsewhere), backend_cs_unit by sndr (32.8 to 33.0 dB), logic_overlap_carry by logic_bench (3,547 failed checks), and layout_tail_via by the LVS of `signoff/stage1_ota.toml`. The back-end OTA's open-loop gain against output level is plotted in `doc/img/backend_ota_gain.png`, and its stretch row (55 dB at +/-0.175 V per side) reads 61.4 dB at ss. `python3 scripts/threshold_spread.py SPEC_FOLDER` prints the mean, sigma, mean + 4 sigma and worst sample of every sub-ADC threshold from the comparator runs of a sign-off run. The function bench gave the same figures (0.544 LSB, SNDR 49.69 dB, trim code 6) with a maximum time step of 1 ns and of 0.5 ns (`BIRSTA_TMAX=0.5e-9`), and the settling bench moved by less than 1 uV (`signoff sim` runs at tt before an earlier CI run, on the design before the bias-line restart).
+Every planted fault was caught in the CI run: ota1_tail_ratio by stage1_residue (5.02 % at ss), backend_cs_unit by sndr (32.8 to 33.0 dB), logic_overlap_carry by logic_bench (3,547 failed checks), and layout_tail_via by the LVS of `signoff/stage1_ota.toml`. The back-end OTA's open-loop gain against output level is plotted in `doc/img/backend_ota_gain.png`, and its stretch row (55 dB at +/-0.175 V per side) reads 61.4 dB at ss. `python3 scripts/threshold_spread.py SPEC_FOLDER` prints the mean, sigma, mean + 4 sigma and worst sample of every sub-ADC threshold from the comparator runs of a sign-off run. The function bench gave the same figures (0.544 LSB, SNDR 49.69 dB, trim code 6) with a maximum time step of 1 ns and of 0.5 ns (`BIRSTA_TMAX=0.5e-9`), and the settling bench moved by less than 1 uV (`signoff sim` runs at tt before an earlier CI run, on the design before the bias-line restart).
 
 ## Getting started
 
@@ -129,21 +129,21 @@ The whole-converter benches take the bias levels from a first operating point wi
 
 Run lengths: the staircase and function benches pick the trim code as a tester does and leave its confirmation to the dnl bench (87 and 96 periods in place of 103 and 112); the dnl bench runs its coarse search while the trim words come out of the pipeline and its confirmation while the coarse words do (107 periods in place of 117); the trim bench warms up for six periods in place of eight (26 periods, step_error_pct within 0.003 % of eight at tt and ss_cold). The trim bench loads stage 1 with the sampling side of stage 2 (its MDAC and its comparators' gates), which leaves out the stage-2 OTA, decision cell and latches that act only after the residue is read: 38 % less CPU time at tt, residues within 0.05 mV. It runs gear, after two void runs on trap at a crossing. The comparator bench integrates with gear, which runs the comparator decisions that stopped trap with a time step too small, starts the back-end and flash operating points with source stepping at once, and finds each threshold in seven bisection steps to 1 mV. signoff starts the benches in the order of the rows of the limits file, so the whole-converter runs start after the comparator bench, about 11 minutes into the run on eight cores. Tried and dropped, with their records in doc/failures.rst: reltol 2e-3 (14 % fewer iterations, equal codes, residues within 0.06 mV), trtol 14 (12 % fewer) and chgtol 1e-13, which each stopped a converter bench with a time step too small in the clock generator, itl4 20, abstol 1e-10 and vntol 1e-5 (within 1.3 % of the iterations of the default), and one trim zero for all sixteen codes.
 
-The clean-clone CI run of b672589 took 1,580 s of wall time on eight cores and about 10,320 CPU-seconds: 9,738 in the run folders of `signoff/birsta.toml` (`scripts/cpu_table.py`, a run is one ngspice thread and the cores were not oversubscribed), 420 in the fault runs and about 160 for the tests, the layouts and the four analog configurations. That is inside the 11,000 asked for the corners and the 12,600 of the plan for the whole specification, and a machine of two cores would need about 90 minutes. CPU seconds move with the load on the host, while ngspice's counters don't: the clean-clone run of df7f633 took 11,173 CPU-seconds in the same run folders and 1,792 s of wall time, and its tt staircase 8.06 s a period at 896 Newton iterations, against 7.26 s at 884 in the run of b672589 and 6.55 s in a run between them. The whole-converter runs of b672589 printed 7.2 to 7.7 s of CPU per 50 ns period with eight simulations on eight cores, against the plan's 6 s on an idle core. On the otherwise idle machine, after that run, the staircase at tt (`signoff sim`, b672589 plus documents) took 7.10 s a period at 884 Newton iterations, so the 6 s is not met (cpu-budget in `signoff/pending`).
+The clean-clone CI run of e60e8e8 took 1,853 s of wall time on eight cores and about 12,780 CPU-seconds: 12,094 in the run folders of `signoff/birsta.toml` (`scripts/cpu_table.py`, a run is one ngspice thread and the cores were not oversubscribed), 521 in the fault runs and about 160 for the tests, the layouts and the four analog configurations. That is over the 12,600 of the plan and the 30 minutes asked, by about 1 % and 3 %, and a machine of two cores would need about 107 minutes, inside CI's 120. The comparator bench grew by 1,470 CPU-seconds with the stage pairs that latch on the same edge and its warm-up, and the booster bench added 291. The whole-converter runs printed 7.4 to 8.2 s of CPU per 50 ns period at 927 to 1,009 Newton iterations with eight simulations on eight cores, against the plan's 6 s on an idle core (cpu-budget in `signoff/pending`). CPU seconds move with the load on the host, while ngspice's counters don't.
 
 | Bench | Runs | CPU-seconds | Plan |
 |---|---|---|---|
-| staircase, with the model's characterisation at its corner | 4 | 2,883 | 2,700 |
-| comparator (stage 1, back end and flash in turn) | 80 | 2,206 | 2,400 |
-| dnl | 2 | 1,643 | 1,450 |
-| trim (26 periods, stage 1 and the sampling side of stage 2) | 40 | 1,263 | 2,000 |
-| function | 1 | 700 | 650 |
-| gain, settling, loop2, clockgen, startup, loop1, ota_gain_curve, tracking | 72 | 694 | 1,300 |
-| spectrum on the model, with its characterisation | 4 | 283 | 400 |
-| faults ota1_tail_ratio, backend_cs_unit, logic_overlap_carry | 9 | 420 | 800 |
-| flow and logic | 2 | 65 | 500 |
+| comparator (stage 1, back end and flash in turn, each stage case with the two other pairs that latch on its edge) | 80 | 3,679 | 2,400 |
+| staircase, with the model's characterisation at its corner | 4 | 3,023 | 2,700 |
+| dnl | 2 | 1,679 | 1,450 |
+| trim (26 periods, stage 1 and the sampling side of stage 2) | 40 | 1,391 | 2,000 |
+| function | 1 | 778 | 650 |
+| booster, gain, settling, loop2, clockgen, startup, loop1, ota_gain_curve, tracking | 80 | 1,121 | 1,300 |
+| spectrum on the model, with its characterisation | 4 | 362 | 400 |
+| faults ota1_tail_ratio, backend_cs_unit, logic_overlap_carry | 9 | 521 | 800 |
+| flow and logic | 2 | 60 | 500 |
 | analog configurations, tests and layouts | | about 160 | 400 |
 
 ## Open items
 
-Every part of the specification is built. `signoff/pending` lists the rows that are not met, each with its best figure: gain at ss (four recorded attempts), trim_model at ss, ss_cold and ff (three recorded attempts, doc/attempts/trim_model_*.txt), the stage-1 phase margins that signoff cannot measure on the extraction (tool), the misses of the crossings run, and the CPU budget. The block benches were run once outside CI at the crossings of the specification's ranges (`make crossings`, record in `doc/crossings.rst`). The design review of the plan and its status is in `doc/design_review.rst`, the design failures met so far are in `doc/failures.rst`, and `doc/datasheet.rst` is the converter's reference manual.
+Every part of the specification is built. `signoff/pending` lists the rows that are not met, each with its best figure: trim_model at every corner (three recorded attempts, doc/attempts/trim_model_*.txt; four conversions an input on the model are not built yet), the booster rows at the crossing ss_rc_bcs, and the CPU budget. The block benches were run once outside CI at the crossings of the specification's ranges (`make crossings`, record in `doc/crossings.rst`). The design review of the plan and its status is in `doc/design_review.rst`, the design failures met so far are in `doc/failures.rst`, and `doc/datasheet.rst` is the converter's reference manual.
